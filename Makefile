@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# Makefile   Build, simulation and sign-off targets of the converter
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/cuyama.toml
+CORNER  ?= tt
+LOAD    ?= 1m
+VIN     ?= 3.3
+PYTHON  ?= python3
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SIM     := signoff sim $(CONFIG)
+
+CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
+                 sup_release lvlsh_pulse ov_guard cout_leak
+
+.PHONY: all ctrl ctrl-update typ corners mc test unit signoff pending \
+        layout model flow datasheet $(BLOCK_BENCHES) clean
+
+all: ctrl
+
+# ---- Controller netlist ----
+
+build/ctrl/typ.lib: $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p build/ctrl
+	cp $< $@
+
+build/ctrl/ctrl.json: rtl/ctrl.sv rtl/synth.ys build/ctrl/typ.lib
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log rtl/synth.ys
+
+build/ctrl/ctrl.spice: build/ctrl/ctrl.json scripts/ctrl_netlist.py
+	$(PYTHON) scripts/ctrl_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+ctrl: build/ctrl/ctrl.spice
+
+ctrl-update: build/ctrl/ctrl.spice
+	cp $< ip/ctrl.spice
+
+# ---- Converter runs ----
+
+typ: ctrl
+	$(SIM) conv --corner tt --at iload=$(LOAD) --at vdd=$(VIN)
+
+corners: ctrl
+	$(SIM) conv --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+mc:
+	$(SIM) cmpofs --corner tt --samples 40
+
+$(BLOCK_BENCHES):
+	$(SIM) $@ --corner $(CORNER)
+
+# ---- Tests and sign-off ----
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: ctrl
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+pending:
+	@cat signoff/pending
+
+# ---- Parts not built yet ----
+
+layout model flow datasheet:
+	@echo "make $@: this part of the converter is not built yet (see signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf build

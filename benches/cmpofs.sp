@@ -1,0 +1,41 @@
+cmpofs: comparator and divider trip point on a slow VOUT ramp
+* ---------------------------------------------------------------------------
+* cmpofs.sp   Output-referred comparator offset
+* ---------------------------------------------------------------------------
+
+* ---- Output ramp ----
+* VOUT rises 1.18 to 1.22 V over 2 us, 0.5 mV a strobe at the output. A part
+* whose trip lies outside the ramp gives no figure and fails the row.
+* It supplies the divider, the comparator and the strobe driver.
+Vramp  vramp  0     pwl(0 1.18 0.2u 1.18 2.2u 1.22)
+Rout   vramp  vout  0.5
+
+* ---- Strobe ----
+* CLK pulse at each edge of 20 MHz, 4 ns wide, buffered in the VOUT domain
+Vclk   clksrc 0     pulse(0 1.2 10n 1n 1n 3n 25n)
+Rclk   clksrc clkin 50
+Xinv1  clkb   clkin vout  0  sg13g2_inv_1
+Xinv2  clkp   clkb  vout  0  sg13g2_inv_1
+Cwclk  clkp   0     10f
+
+* ---- Reference ----
+Vref   refsrc 0     0.96
+Rref   refsrc vref  10k
+
+* ---- Divider, comparator and flip-flop load ----
+Xdiv   vout   vfb   0     divider
+Xcmp   vout   0     clkp  vfb  vref  dec  cmp
+Xff    q      qn    clkb  dec  vout  vout  0  sg13g2_dfrbp_1
+Cwdec  dec    0     3f
+
+.tran 0.1n 2.3u 0 1n
+.save v(vramp) v(q)
+
+* ---- Figures ----
+* The flip-flop samples DEC at the fall of CLKP, as the controller does, so
+* its first falling Q marks the first low decision. The ramp moves less than
+* 0.1 mV between that strobe and the Q edge.
+.meas tran vout_trip find v(vramp) when v(q)=0.6 fall=1 td=0.2u
+.meas tran offset_mv param='(vout_trip-1.2)*1000'
+
+.end

@@ -1,0 +1,33 @@
+conv: converter regulating into a current load
+* ---------------------------------------------------------------------------
+* conv.sp   Mean output, ripple and efficiency in regulation
+* ---------------------------------------------------------------------------
+
+.include ip/cuyama.spice
+.include benches/frontend.inc
+
+* Eleven fire intervals of the largest packet (cap wcs) after the settling
+* time, so the measurement always finds ten whole intervals.
+.param tstop = {0.6u + 11 * 2 * 66p * (vdd - 2.4) / iload}
+
+VVIN    vin_src  0        {vdd}
+RFORCE  force    0        10k
+VILM    vout     vload    0
+IL      vload    0        {iload}
+
+.ic v(vout)=1.2
+.save v(vin) v(vout) v(xdut.p1) i(vamin) i(vilm)
+.tran 1n {tstop} 0 5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let p1   = v(xdut.p1)
+let qin  = integ(i(vamin))
+let ein  = integ(v(vin) * i(vamin))
+let eout = integ(v(vout) * i(vilm))
+let aout = integ(v(vout))
+wrdata conv.dat vin vout p1 qin ein eout aout
+.endc
+.end

@@ -1,0 +1,18 @@
+* ---------------------------------------------------------------------------
+* frontend.inc   Clock, reference and ammeters around the converter
+* ---------------------------------------------------------------------------
+
+* ---- Clock, 20 MHz, 50 ohm, 1 ns edges ----
+VCLK    clk_src  0        pulse(0 {vdd} 10n 1n 1n 24n 50n)
+RCLK    clk_src  clk      50
+
+* ---- Reference through 10 kohm ----
+VVREF   vref_src 0        0.96
+RVREF   vref_src vref     10k
+
+* ---- Input supply pin, 0.5 ohm ----
+RVIN    vin_src  vin_amp  0.5
+VAMIN   vin_amp  vin      0
+
+* ---- Converter ----
+XDUT    vin vout 0 clk vref force cuyama

@@ -1,0 +1,31 @@
+iq: converter input current with no load
+* ---------------------------------------------------------------------------
+* iq.sp   No-load input current over whole fire intervals
+* ---------------------------------------------------------------------------
+
+.include ip/cuyama.spice
+.include benches/frontend.inc
+
+VVIN    vin_src  0        {vdd}
+RFORCE  force    0        10k
+VILM    vout     vload    0
+RLEAK   vload    0        1G
+
+* Started just under the trip point, so the first fire comes at once and the
+* second one closes a whole interval.
+.ic v(vout)=1.195
+.save v(vin) v(vout) v(xdut.p1) i(vamin) i(vilm)
+.tran 1n 30u 0 5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let p1   = v(xdut.p1)
+let qin  = integ(i(vamin))
+let ein  = integ(v(vin) * i(vamin))
+let eout = integ(v(vout) * i(vilm))
+let aout = integ(v(vout))
+wrdata iq.dat vin vout p1 qin ein eout aout
+.endc
+.end

@@ -1,0 +1,23 @@
+startup: converter from 0 V into 1.2 kohm
+* ---------------------------------------------------------------------------
+* startup.sp   Start-up time and overshoot into a resistive load
+* ---------------------------------------------------------------------------
+
+.include ip/cuyama.spice
+.include benches/frontend.inc
+
+VVIN    vin_src  0        pwl(0 0 1u {vdd})
+RFORCE  force    0        10k
+RLOAD   vout     0        1.2k
+
+.save v(vout)
+.tran 1n 5u 0 5n
+
+.meas tran t_up      when v(vout)=1.14 rise=1
+.meas tran vout_peak max  v(vout)
+.control
+run
+let t_up_us = t_up * 1e6
+print t_up_us
+.endc
+.end

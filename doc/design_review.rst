@@ -1,0 +1,118 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Review findings of the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=========================
+Cuyama-Split design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand and reported only faults that
+they could show. Every finding was fixed in the plan before design. The table
+gives each failing case, its severity, the fix and the test or run that covers
+it. "Not built yet" marks a cover that does not exist in the project so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Divider capacitors in the resistors' 1:4 ratio pass only 0.19 of a fast
+       VOUT step to VFB, the rest in about 140 ns, which gives 88 to 99 mV of
+       ripple at ff, 3.6 V and 1 mA and a start-up peak near 1.37 V.
+     - breaks ripple, startup_peak, step_vout
+     - C_top = 4 C_bottom, with C_bottom counting the comparator input and
+       wiring.
+     - Block bench ``divstep`` (make target). Rows ripple and startup_peak at
+       ff_hot and ff_cold in the sign-off run.
+   * - DR2
+     - A thin-oxide output capacitor of 0.43 mm2 leaks 25 to 29 uA at tt and
+       about 0.3 mA at ff_hot, so efficiency at ff_hot, 1 mA falls to 47 %.
+     - breaks eff_3v6
+     - Thin-oxide gate current held to 4 uA at tt and 35 uA at ff_hot, the
+       rest sg13_hv_nmos under cap_cmim.
+     - Block bench ``cout_leak`` at all five corners. Rows eff_3v6 at ff_hot
+       and iq_noload at tt.
+   * - DR3
+     - With V_on near 0.8 V the up-shifter's hv NMOS inputs cannot flip at
+       ss_cold, and a supervisor that only gated the output leaves FIRE_HV in
+       its power-up state, so VOUT can dither at V_on.
+     - breaks startup_time
+     - The supervisor presets the up-shifter latch to fire. V_on is 0.85 to
+       1.05 V with hysteresis, and the shifter switches from V_on at ss_cold.
+     - Block bench ``sup_release`` at tt and ss_cold with the latch preset to
+       skip. Row startup_time at ss_cold. The brown-out recovery case (VOUT
+       pulled to 0.5 V during a skip run) is not built yet.
+   * - DR4
+     - One decision a period moves 4 C (VIN - 2 VOUT), 51.5 mV on 6 nF, so a
+       part with more than 6.5 mV of positive offset crosses 1.26 V.
+     - breaks step_vout at the fast corners
+     - Decide at both clock edges, one phase pair a fire.
+     - Row step_vout at ff_hot and ff_cold. The step run with the
+       largest-offset comparator sample is not built yet.
+   * - DR5
+     - The offset budget summed to 13.08 mV, and the spread of a 40-sample
+       estimate makes about 6 % of seeds fail a design that meets it.
+     - risk to cmp_offset
+     - 6 mV (3 sigma) for the comparator at VFB and 4 mV for the divider at
+       the output, 11.5 mV in all.
+     - Row cmp_offset (40 samples, five corners). The 200-sample run at tt is
+       not built yet.
+   * - DR6
+     - The gate-charge budget counted the switch gates only, which left the
+       3.0 V efficiency at 63 to 64 %.
+     - breaks eff_3v0_typ (stretch)
+     - Phase generator and all drivers 6 pC or less from VIN a fire at 3.6 V.
+     - Block bench ``pwr_charge`` at tt, 3.6 V. Stretch row eff_3v0_typ.
+   * - DR7
+     - S3's PMOS could close before S4, driving the bottom plate toward
+       -1.2 V, clamped near -0.7 V, twice a fire.
+     - minor
+     - The bottom-plate switch makes first and breaks last. Dead time is
+       judged at each switch's own source.
+     - Block bench ``pwr_plates`` at ff_cold and ff_hot (lowest bottom-plate
+       voltage, S1 and S3 overlap charge). The extracted rerun is not built
+       yet.
+   * - DR8
+     - A fixed averaging window reads 47 to 62 % at ff_cold, 3.6 V, 1 mA for a
+       true 58 %, and a 0.1 mA mean varies with the window start.
+     - false miss or pass of eff_3v6 and vout_mean
+     - Average from one fire to a later one over 10 or more fire intervals,
+       and print the count.
+     - ``tests/test_convmeas.py``: a synthetic fire train of known efficiency
+       with the window start swept across one interval, a factor of 2, a
+       window with no fire, missing and garbled input.
+   * - DR9
+     - At the slow corners only 60 to 70 % of a fire has landed at the next
+       sample, so bursts there are two fires long.
+     - minor
+     - The controller counts a fire in flight as landed, and the model takes
+       the landed fraction from the block run.
+     - ``conv`` prints the fires per burst at every corner. The sampled and
+       settled VOUT print and model_err are not built yet.
+   * - DR10
+     - FORCE fired with no bound, and VOUT settled near 1.79 V at ff_hot,
+       3.6 V, 0.1 mA, above the 1.5 V rating of the thin-oxide devices.
+     - device overstress
+     - A second supervisor level, 1.38 to 1.48 V, holds FIRE_HV low over
+       FORCE.
+     - Block bench ``ov_guard`` at tt, ss_cold and ff_hot. The forced
+       no-load case on the whole converter is not built yet.
+   * - DR11
+     - A fixed sampling delay for FIRE_HV cannot hold its window over
+       temperature and supply, and a late decision lands one edge late.
+     - breaks step_vout at ff_cold
+     - A decision taken at one edge is applied at the next, and the CLKP
+       pulse width gives the hold margin. A fire in flight counts as landed
+       unless the output was low at the two samples before.
+     - Block bench ``fire_timing`` (FIRE_HV edges against the sample, toggles
+       against the decision), ``conv`` fires per burst, step_vout at ff_cold
+       and ff_hot.

@@ -1,0 +1,121 @@
+* ---------------------------------------------------------------------------
+* phasegen.spice   Double-edge toggle phase generator with pre-drivers
+* ---------------------------------------------------------------------------
+
+.subckt phasegen VIN VSS CLK FIRE_HV P1 P1B P2 P2B
+
+* ---- Clock input and edge pulse ----
+
+* Input buffer, fanout about 3
+XCKI1n      ckb0    CLK     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKI1p      ckb0    CLK     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* Long channel pair moves the FIRE_HV sample about 1 ns after the edge
+XCKI2n      ck0     ckb0    VSS     VSS  sg13_hv_nmos w=0.5u   l=1.5u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XCKI2p      ck0     ckb0    VIN     VIN  sg13_hv_pmos w=1u     l=1.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKI3n      ckb     ck0     VSS     VSS  sg13_hv_nmos w=0.5u   l=1.5u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XCKI3p      ckb     ck0     VIN     VIN  sg13_hv_pmos w=1u     l=1.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKI4n      ck      ckb     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKI4p      ck      ckb     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* Pulse width delay, long channels for about 1 ns
+XCKD1n      ckd1    ck      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.8u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XCKD1p      ckd1    ck      VIN     VIN  sg13_hv_pmos w=1u     l=0.8u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKD2n      ckd2    ckd1    VSS     VSS  sg13_hv_nmos w=0.5u   l=0.8u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XCKD2p      ckd2    ckd1    VIN     VIN  sg13_hv_pmos w=1u     l=0.8u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKD3n      ckdb    ckd2    VSS     VSS  sg13_hv_nmos w=0.5u   l=0.8u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XCKD3p      ckdb    ckd2    VIN     VIN  sg13_hv_pmos w=1u     l=0.8u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKD4n      ckd     ckdb    VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XCKD4p      ckd     ckdb    VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* XNOR of ck and its delay, low for one pulse width after each edge
+XEPna       pulb    ck      epx1    VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XEPnb       epx1    ckdb    VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XEPnc       pulb    ckb     epx2    VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XEPnd       epx2    ckd     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XEPpa       pulb    ck      epy     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XEPpb       pulb    ckdb    epy     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XEPpc       epy     ckb     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XEPpd       epy     ckd     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XEPIn       pul     pulb    VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XEPIp       pul     pulb    VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* ---- Toggle stage ----
+
+* FIRE_HV buffer
+XFI1n       fireb   FIRE_HV VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XFI1p       fireb   FIRE_HV VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XFI2n       fire    fireb   VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XFI2p       fire    fireb   VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* Next state, phib when firing and phi when skipping, minimum gates
+XMXFn       dnext   fire    phib    VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMXFp       dnext   fireb   phib    VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMXSn       dnext   fireb   phi     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMXSp       dnext   fire    phi     VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* Master, closes on the rising edge of pul
+XMAn        m1      pulb    dnext   VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMAp        m1      pul     dnext   VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMIn        m2      m1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMIp        m2      m1      VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMFn        m1f     m2      VSS     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XMFp        m1f     m2      VIN     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XMKn        m1      pul     m1f     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XMKp        m1      pulb    m1f     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+
+* Slave, phi is the state bit. Keepers are weaker than the pass gates.
+XSLn        s1      pul     m2      VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XSLp        s1      pulb    m2      VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XSIn        phi     s1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XSIp        phi     s1      VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XSFn        phib    phi     VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XSFp        phib    phi     VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XSKn        s1      pulb    phib    VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XSKp        s1      pul     phib    VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+
+* ---- Break-before-make ----
+
+* A phase rises only after the other has fallen at its output pin and
+* passed the feedback delay, which sets the dead time at the switches.
+XNV1na      a1      phib    VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XNV1nb      a1      p2f     VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XNV1pa      a1      phib    nv1x    VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XNV1pb      nv1x    p2f     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XNV2na      a2      phi     VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XNV2nb      a2      p1f     VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XNV2pa      a2      phi     nv2x    VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XNV2pb      nv2x    p1f     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* P1 feedback delay, long channels for about 2.4 ns at tt
+XNF11n      p1fm    P1      VSS     VSS  sg13_hv_nmos w=0.5u   l=3u    ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XNF11p      p1fm    P1      VIN     VIN  sg13_hv_pmos w=1u     l=3u    ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XNF12n      p1f     p1fm    VSS     VSS  sg13_hv_nmos w=0.5u   l=3u    ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XNF12p      p1f     p1fm    VIN     VIN  sg13_hv_pmos w=1u     l=3u    ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* P2 feedback delay, long channels for about 2.4 ns at tt
+XNF21n      p2fm    P2      VSS     VSS  sg13_hv_nmos w=0.5u   l=3u    ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XNF21p      p2fm    P2      VIN     VIN  sg13_hv_pmos w=1u     l=3u    ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XNF22n      p2f     p2fm    VSS     VSS  sg13_hv_nmos w=0.5u   l=3u    ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XNF22p      p2f     p2fm    VIN     VIN  sg13_hv_pmos w=1u     l=3u    ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* ---- Pre-drivers ----
+
+* P1 and P1B, fanout about 4 into the final drivers
+XPD11n      y1      a1      VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XPD11p      y1      a1      VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XPD12n      P1      y1      VSS     VSS  sg13_hv_nmos w=3u     l=0.45u ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XPD12p      P1      y1      VIN     VIN  sg13_hv_pmos w=6u     l=0.4u  ng=1  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+XPD13n      z1      y1      VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XPD13p      z1      y1      VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XPD14n      P1B     z1      VSS     VSS  sg13_hv_nmos w=3u     l=0.45u ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XPD14p      P1B     z1      VIN     VIN  sg13_hv_pmos w=6u     l=0.4u  ng=1  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+
+* P2 and P2B, fanout about 4 into the final drivers
+XPD21n      y2      a2      VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XPD21p      y2      a2      VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XPD22n      P2      y2      VSS     VSS  sg13_hv_nmos w=3u     l=0.45u ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XPD22p      P2      y2      VIN     VIN  sg13_hv_pmos w=6u     l=0.4u  ng=1  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+XPD23n      z2      y2      VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XPD23p      z2      y2      VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XPD24n      P2B     z2      VSS     VSS  sg13_hv_nmos w=3u     l=0.45u ng=1  as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XPD24p      P2B     z2      VIN     VIN  sg13_hv_pmos w=6u     l=0.4u  ng=1  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+
+.ends phasegen

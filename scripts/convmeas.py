@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# convmeas.py   Converter figures averaged over whole fire intervals
+# ---------------------------------------------------------------------------
+"""Mean output, ripple, efficiency and input current between two fires.
+
+Reads the table that a converter bench writes with ngspice's wrdata (single
+time scale, vector names in the first line): time, VIN at the pin, VOUT, the
+phase signal P1, and the running integrals of input charge, input energy,
+output energy and VOUT. A fire toggles P1, so every crossing of P1 through
+half of VIN is one fire. The window runs from one fire to a later one, so a
+partial interval never biases the averages.
+"""
+
+import argparse
+import bisect
+import sys
+
+COLUMNS = ("time", "vin", "vout", "p1", "qin", "ein", "eout", "aout")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    names = [name.lower() for name in header]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)} in header {header}")
+    index = {name: names.index(name) for name in COLUMNS}
+    table = {name: [] for name in COLUMNS}
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        for name in COLUMNS:
+            table[name].append(values[index[name]])
+    if len(table["time"]) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if any(later <= earlier for earlier, later in zip(table["time"], table["time"][1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def fire_times(table):
+    times = []
+    time, vin, phase = table["time"], table["vin"], table["p1"]
+    for k in range(1, len(time)):
+        before = phase[k - 1] - 0.5 * vin[k - 1]
+        after = phase[k] - 0.5 * vin[k]
+        if (before < 0) != (after < 0):
+            times.append(time[k - 1] + (time[k] - time[k - 1]) * before / (before - after))
+    return times
+
+
+def value_at(table, name, when):
+    time = table["time"]
+    k = bisect.bisect_left(time, when)
+    if k <= 0:
+        return table[name][0]
+    if k >= len(time):
+        return table[name][-1]
+    share = (when - time[k - 1]) / (time[k] - time[k - 1])
+    return table[name][k - 1] + share * (table[name][k] - table[name][k - 1])
+
+
+def bursts(times, half_period):
+    """Lengths of runs of fires at consecutive clock edges."""
+    lengths = []
+    run = 1
+    for earlier, later in zip(times, times[1:]):
+        if later - earlier < 1.5 * half_period:
+            run += 1
+        else:
+            lengths.append(run)
+            run = 1
+    lengths.append(run)
+    return lengths
+
+
+def measure(table, start, minimum_intervals, half_period):
+    times = [t for t in fire_times(table) if t >= start]
+    if len(times) < 2:
+        raise MeasureError(f"{len(times)} fire(s) after {start * 1e6:.3f} us, no whole interval")
+    intervals = len(times) - 1
+    if intervals < minimum_intervals:
+        raise MeasureError(f"{intervals} fire intervals after {start * 1e6:.3f} us, "
+                           f"at least {minimum_intervals} needed")
+    first, last = times[0], times[-1]
+    span = last - first
+    energy_in = value_at(table, "ein", last) - value_at(table, "ein", first)
+    energy_out = value_at(table, "eout", last) - value_at(table, "eout", first)
+    if energy_in <= 0:
+        raise MeasureError(f"input energy {energy_in:.4g} J over the window is not positive")
+    lo = bisect.bisect_left(table["time"], first)
+    hi = bisect.bisect_right(table["time"], last)
+    window = table["vout"][lo:hi] + [value_at(table, "vout", first), value_at(table, "vout", last)]
+    return {
+        "vout_mean": (value_at(table, "aout", last) - value_at(table, "aout", first)) / span,
+        "ripple_mv": (max(window) - min(window)) * 1e3,
+        "eff_pct": 100.0 * energy_out / energy_in,
+        "iin_ua": (value_at(table, "qin", last) - value_at(table, "qin", first)) / span * 1e6,
+        "fire_intervals": intervals,
+        "window_us": span * 1e6,
+        "fires_per_burst": max(bursts(times, half_period)),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("table")
+    parser.add_argument("--start", type=float, default=0.0, help="earliest fire, s")
+    parser.add_argument("--intervals", type=int, default=10, help="fewest fire intervals")
+    parser.add_argument("--half-period", type=float, default=25e-9, help="clock half period, s")
+    parser.add_argument("--only", default="", help="comma-separated figures to print")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(read_table(args.table), args.start, args.intervals, args.half_period)
+    except MeasureError as error:
+        print(f"convmeas: {error}", file=sys.stderr)
+        return 1
+    wanted = [name for name in args.only.split(",") if name] or list(figures)
+    for name in wanted:
+        if name not in figures:
+            print(f"convmeas: no figure {name}", file=sys.stderr)
+            return 1
+        value = figures[name]
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

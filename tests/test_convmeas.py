@@ -1,0 +1,167 @@
+# ---------------------------------------------------------------------------
+# test_convmeas.py   Known-answer tests of the converter measurement
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import convmeas  # noqa: E402
+
+HALF = 25e-9
+
+
+def synthetic(path, fires, efficiency=0.6, vin=3.3, iload=1e-3, step=0.5e-9,
+              packet=100e-12, droop_share=1.0, end=None):
+    """Write a fire train: each fire lifts VOUT by packet/5nF and the load drains it.
+
+    Input charge arrives only during the 10 ns after each fire, so a window that
+    does not start and end on fires would read a wrong efficiency.
+    """
+    end = end or fires[-1] + 3 * HALF
+    cout = 5e-9
+    vout = 1.2
+    phase = 0.0
+    qin = ein = eout = aout = 0.0
+    rows = []
+    time = 0.0
+    pending = list(fires)
+    # input energy per fire set so that eout/ein is exact over whole intervals
+    mean_interval = (fires[-1] - fires[0]) / (len(fires) - 1)
+    energy_per_fire = iload * 1.2 * mean_interval / efficiency
+    while time <= end:
+        if pending and time >= pending[0]:
+            pending.pop(0)
+            phase = vin - phase
+            vout += packet / cout
+        recent = [t for t in fires if t <= time and time - t < 10e-9]
+        current_in = (energy_per_fire / vin / 10e-9) if recent else 0.0
+        qin += current_in * step
+        ein += current_in * vin * step
+        eout += iload * 1.2 * step
+        aout += vout * step
+        vout -= iload * droop_share * step / cout
+        rows.append((time, vin, vout, phase, qin, ein, eout, aout))
+        time += step
+    with open(path, "w") as handle:
+        handle.write(" ".join(convmeas.COLUMNS) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def regular_fires(count, interval=100e-9, first=50e-9):
+    return [first + k * interval for k in range(count)]
+
+
+def test_known_efficiency(tmp_path):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(14), efficiency=0.6)
+    figures = convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF)
+    assert figures["eff_pct"] == pytest.approx(60.0, abs=0.5)
+    assert figures["fire_intervals"] == 13
+    assert figures["iin_ua"] == pytest.approx(1e3 * 1.2 / 0.6 / 3.3, rel=0.02)
+
+
+def test_window_start_swept_across_one_interval(tmp_path):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(16), efficiency=0.58)
+    table = convmeas.read_table(path)
+    readings = []
+    for k in range(11):
+        start = 40e-9 + k * 10e-9
+        readings.append(convmeas.measure(table, start, 10, HALF)["eff_pct"])
+    assert max(readings) - min(readings) <= 0.5
+    assert all(abs(reading - 58.0) <= 0.5 for reading in readings)
+
+
+def test_factor_of_two_in_efficiency_is_seen(tmp_path):
+    one, two = tmp_path / "a.dat", tmp_path / "b.dat"
+    synthetic(one, regular_fires(12), efficiency=0.3)
+    synthetic(two, regular_fires(12), efficiency=0.6)
+    low = convmeas.measure(convmeas.read_table(one), 0.0, 10, HALF)["eff_pct"]
+    high = convmeas.measure(convmeas.read_table(two), 0.0, 10, HALF)["eff_pct"]
+    assert high / low == pytest.approx(2.0, rel=0.02)
+
+
+def test_mean_and_ripple(tmp_path):
+    path = tmp_path / "conv.dat"
+    # 100 pC on 5 nF is 20 mV a fire and 1 mA drains it in 100 ns, so the
+    # output saws between 1.19 and 1.21 V
+    synthetic(path, regular_fires(12), packet=100e-12, iload=1e-3)
+    figures = convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF)
+    assert figures["ripple_mv"] == pytest.approx(20.0, abs=0.5)
+    assert figures["vout_mean"] == pytest.approx(1.2, abs=0.001)
+
+
+def test_output_falling_gives_negative_drift_not_positive(tmp_path):
+    path = tmp_path / "conv.dat"
+    # load drains twice what the fires give: the mean must sit below the start
+    synthetic(path, regular_fires(12), packet=50e-12, iload=1e-3)
+    figures = convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF)
+    assert figures["vout_mean"] < 1.2
+
+
+def test_bursts_counted_in_both_orders():
+    single_then_pair = [0.0, 200e-9, 225e-9, 500e-9]
+    pair_then_single = [0.0, 25e-9, 300e-9, 500e-9]
+    assert max(convmeas.bursts(single_then_pair, HALF)) == 2
+    assert max(convmeas.bursts(pair_then_single, HALF)) == 2
+    assert max(convmeas.bursts([0.0, 25e-9, 50e-9, 400e-9], HALF)) == 3
+
+
+def test_too_few_intervals_fails(tmp_path):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(6))
+    with pytest.raises(convmeas.MeasureError, match="fire intervals"):
+        convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF)
+
+
+def test_window_with_no_fire_fails(tmp_path):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(3), end=2e-6)
+    with pytest.raises(convmeas.MeasureError, match="no whole interval"):
+        convmeas.measure(convmeas.read_table(path), 1e-6, 10, HALF)
+
+
+def test_missing_file_fails(tmp_path):
+    assert convmeas.main([str(tmp_path / "absent.dat")]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "conv.dat"
+    path.write_text("time vin vout p1 qin ein eout\n0 3.3 1.2 0 0 0 0\n")
+    with pytest.raises(convmeas.MeasureError, match="aout"):
+        convmeas.read_table(path)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(12))
+    text = path.read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(convmeas.MeasureError, match=":41:"):
+        convmeas.read_table(path)
+
+
+def test_short_line_fails(tmp_path):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(12))
+    text = path.read_text().splitlines()
+    text[10] = " ".join(text[10].split()[:-1])
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(convmeas.MeasureError, match="fields"):
+        convmeas.read_table(path)
+
+
+def test_main_prints_named_figures(tmp_path, capsys):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(12))
+    assert convmeas.main([str(path), "--only", "eff_pct,fire_intervals"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("eff_pct = ")
+    assert lines[1] == "fire_intervals = 11"
+    assert not math.isnan(float(lines[0].split("=")[1]))
