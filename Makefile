@@ -12,9 +12,9 @@ SIM     := signoff sim $(CONFIG)
 
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
-                 sup_release lvlsh_pulse ov_guard cout_leak
+                 sup_release lvlsh_pulse ov_guard cout_leak fire_timing
 
-.PHONY: all ctrl ctrl-update typ corners mc test unit signoff pending \
+.PHONY: all ctrl ctrl-update typ corners mc blocks test unit signoff pending \
         layout model flow datasheet $(BLOCK_BENCHES) clean
 
 all: ctrl
@@ -48,7 +48,14 @@ mc:
 	$(SIM) cmpofs --corner tt --samples 40
 
 $(BLOCK_BENCHES):
-	$(SIM) $@ --corner $(CORNER)
+	$(SIM) $@ --corner $(CORNER) -j 1
+
+blocks:
+	mkdir -p build/blocks
+	for bench in $(BLOCK_BENCHES); do \
+	    $(SIM) $$bench --corner $(CORNER) -j 1 --out build/blocks/$$bench.$(CORNER) \
+	        | grep -v '^Not a sign-off' ; \
+	done | tee build/blocks/$(CORNER).txt
 
 # ---- Tests and sign-off ----
 

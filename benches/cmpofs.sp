@@ -36,6 +36,8 @@ Cwdec  dec    0     3f
 * its first falling Q marks the first low decision. The ramp moves less than
 * 0.1 mV between that strobe and the Q edge.
 .meas tran vout_trip find v(vramp) when v(q)=0.6 fall=1 td=0.2u
-.meas tran offset_mv param='(vout_trip-1.2)*1000'
+* The trip lies between the last high strobe and the first low one, so half
+* a strobe step (0.25 mV) is taken off.
+.meas tran offset_mv param='(vout_trip-0.00025-1.2)*1000'
 
 .end

@@ -6,16 +6,21 @@ conv: converter regulating into a current load
 .include ip/cuyama.spice
 .include benches/frontend.inc
 
-* Eleven fire intervals of the largest packet (cap wcs) after the settling
-* time, so the measurement always finds ten whole intervals.
-.param tstop = {0.6u + 11 * 2 * 66p * (vdd - 2.4) / iload}
+* Eleven fire intervals after the settling time, so the measurement always
+* finds ten whole ones. The flying capacitance follows the corner's MIM
+* (54, 60 and 66 pF at vcore 1.14, 1.2 and 1.26 V).
+.param cfly  = {54p + (vcore - 1.14) * 100p}
+.param tstop = {0.6u + 11 * 2 * cfly * (vdd - 2.4) / iload}
 
 VVIN    vin_src  0        {vdd}
 RFORCE  force    0        10k
 VILM    vout     vload    0
 IL      vload    0        {iload}
 
-.ic v(vout)=1.2
+* One resting state for the toggle stage and both flying capacitors. The
+* operating point does not converge at ss_cold without it.
+.ic v(vout)=1.2 v(xdut.xphasegen.phi)=0
+.ic v(xdut.xpower.ta)=1.2 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.2
 .save v(vin) v(vout) v(xdut.p1) i(vamin) i(vilm)
 .tran 1n {tstop} 0 5n
 

@@ -30,8 +30,9 @@ XCTRL   vout 0 clkp rstn dec force fire                 ctrl
 XPG     vin 0 clk fire_hv p1 p1b p2 p2b                 phasegen
 XPWR    vin vout 0 p1 p1b p2 p2b                        power
 
-* Start the toggle stage in a known state.
-.ic v(xpg.phi)=0
+* Start the toggle stage and both flying capacitors in one resting state,
+* without which the operating point does not converge.
+.ic v(xpg.phi)=0 v(xpwr.ta)={vcore} v(xpwr.ba)=0 v(xpwr.tb)={vdd} v(xpwr.bb)={vcore}
 
 .save v(clk) v(fire_hv) v(p1) v(vin)
 .tran 0.05n 1.2u 0 1n

@@ -10,11 +10,14 @@ VVIN    vin_src  0        {vdd}
 RFORCE  force    vout     1k
 IL      vout     0        {iload}
 
-.ic v(vout)=1.2
+* One resting state for the toggle stage and both flying capacitors. The
+* operating point does not converge at ss_cold without it.
+.ic v(vout)=1.2 v(xdut.xphasegen.phi)=0
+.ic v(xdut.xpower.ta)=1.2 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.2
 .save v(vout)
-.tran 1n 3u 0 5n
+.tran 1n 2.2u 0 5n
 
-* Settled after about 1 us (output time constant 5 nF x 150 ohm).
-.meas tran vout_min  min v(vout) from=1.5u to=3u
-.meas tran vout_mean avg v(vout) from=1.5u to=3u
+* Settled after about 1 us (5 nF behind about 150 ohm).
+.meas tran vout_min  min v(vout) from=1.2u to=2.2u
+.meas tran vout_mean avg v(vout) from=1.2u to=2.2u
 .end

@@ -8,14 +8,17 @@ step: converter under load steps between 0.1 and 1 mA
 
 VVIN    vin_src  0        {vdd}
 RFORCE  force    0        10k
-IL      vout     0        pwl(0 1m 1u 1m 1.01u 0.1m 3.5u 0.1m 3.51u 1m 5.5u 1m)
+IL      vout     0        pwl(0 1m 0.8u 1m 0.81u 0.1m 2.8u 0.1m 2.81u 1m 4.5u 1m)
 
-.ic v(vout)=1.2
+* One resting state for the toggle stage and both flying capacitors. The
+* operating point does not converge at ss_cold without it.
+.ic v(vout)=1.2 v(xdut.xphasegen.phi)=0
+.ic v(xdut.xpower.ta)=1.2 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.2
 .save v(vout)
-.tran 1n 5.5u 0 5n
+.tran 1n 4.5u 0 5n
 
-.meas tran vout_low  min v(vout) from=0.5u to=5.5u
-.meas tran vout_high max v(vout) from=0.5u to=5.5u
+.meas tran vout_low  min v(vout) from=0.5u to=4.5u
+.meas tran vout_high max v(vout) from=0.5u to=4.5u
 .control
 run
 let vout_ext = vout_low

@@ -116,3 +116,52 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
      - Block bench ``fire_timing`` (FIRE_HV edges against the sample, toggles
        against the decision), ``conv`` fires per burst, step_vout at ff_cold
        and ff_hot.
+
+2 Second review
+===============
+
+A second reading of the plan and the specification gave three more cases.
+Nothing was simulated for them. Each is entered below with its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - The supervisor's release delay had no bound. At ss_cold, V_on of
+       1.05 V and a 300 ns delay, twelve fires at 3.6 V plus two in flight
+       bring VOUT to about 1.34 V, and the startup rows run the slow corners
+       at 3.0 V only.
+     - breaks startup_peak at slow corners and 3.6 V (no row looks)
+     - Release within 100 ns at every corner and both input voltages. V_on
+       compares VOUT itself with VREF (0.98 V up, 0.95 V down).
+     - Block bench ``sup_release`` prints the release delay (tt and ss_cold
+       so far). The project row running startup at 3.0 and 3.6 V at every
+       corner is not built yet and stands in ``signoff/pending``.
+   * - R2-2
+     - The overvoltage guard had no reference, and a MOS-threshold level can
+       trip far above 1.48 V at ss_cold. No bench reached it.
+     - device overstress in a documented mode
+     - VREF is brought into ``lvlsh``, and a tap of VOUT near 2/3 is compared
+       with it (1.437 to 1.449 V at tt, ss_cold and ff_hot).
+     - Block bench ``ov_guard``. The forced no-load run of the whole converter
+       at 3.6 V and every corner is not built yet and stands in
+       ``signoff/pending``.
+   * - R2-3
+     - "Unless the output has been low for two samples or more" always
+       holds for a regulated fire, so each crossing fires twice, about 61 mV
+       at 3.6 V, fast and light load.
+     - breaks step_vout with the budgeted offset
+     - A fire in flight counts as landed unless the two samples before this
+       one were also low, three low samples in a row.
+     - ``tests/ctrl_rule_tb.sv`` (run by ``tests/test_ctrl_rtl.py``): two low
+       samples give one fire, three give a second. ``conv`` prints the fires
+       per burst.
+
+The level shifter's port list gains VREF for R2-2. No other port or block
+changed.
