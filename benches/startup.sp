@@ -11,12 +11,13 @@ RFORCE  force    0        10k
 RLOAD   vout     0        1.2k
 
 .save v(vout)
-.tran 1n 5u 0 5n
+.tran 1n 3.5u 0 5n
 
-.meas tran t_up      when v(vout)=1.14 rise=1
-.meas tran vout_peak max  v(vout)
+* Measured in the control block, where the results are vectors.
 .control
 run
+meas tran t_up      when v(vout)=1.14 rise=1
+meas tran vout_peak max  v(vout)
 let t_up_us = t_up * 1e6
 print t_up_us
 .endc

@@ -17,10 +17,12 @@ IL      vout     0        pwl(0 1m 0.8u 1m 0.81u 0.1m 2.8u 0.1m 2.81u 1m 4.5u 1m
 .save v(vout)
 .tran 1n 4.5u 0 5n
 
-.meas tran vout_low  min v(vout) from=0.5u to=4.5u
-.meas tran vout_high max v(vout) from=0.5u to=4.5u
+* Measured in the control block, where the results are vectors. Both
+* extremes are printed as vout_ext, and each is held to the window.
 .control
 run
+meas tran vout_low  min v(vout) from=0.5u to=4.5u
+meas tran vout_high max v(vout) from=0.5u to=4.5u
 let vout_ext = vout_low
 print vout_ext
 let vout_ext = vout_high

@@ -46,7 +46,33 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run` of the whole configuration on
+commit 077eb54, on the schematics (kit devices with junction areas and
+estimated wire loads, no layout extracted yet). Rows that are not met, or that
+could not be measured, are listed in `signoff/pending` with their reasons.
+
+The rows of the specification are summarised in the table below.
+
+| Row | Limit | Figure, schematic | Status |
+|---|---|---|---|
+| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.2045 V | met |
+| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1945 to 1.2127 V in 17 of 20 runs | open: 3 runs at 0.1 mA, 3.6 V stop in ngspice |
+| ripple (same runs) | 80 mV or less | 25.4 to 70.7 mV in 17 of 20 runs | open: the same 3 runs |
+| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.4 to 61.0 % | met |
+| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.222 V (ss_hot) to 1.290 V (ff_cold) | met |
+| startup_time (1.2 kohm) | 10 us or less | 1.17 to 1.62 us at four corners | open: the ff_cold run stops in ngspice |
+| startup_peak | 1.32 V or less | 1.228 to 1.258 V at four corners | open: the same run |
+| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | tt -11.4 to +11.8 mV, ff_hot -21.0 to +20.8 mV | open: missed at ff_hot, 27 of 200 samples stop in ngspice |
+| iq_noload (tt) | 50 uA or less | IQ_FIGURE | IQ_STATUS |
+| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.179 to 1.2657 V | open: 1.2657 V at ff_cold |
+| model_err, ctrl_bench, ctrl_reset, flow rows | see specification | not built yet | open |
+| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 71.0 % | met |
+| model_yield (stretch) | 99.7 % or more | not built yet | open |
+
+At 1 mA the converter fires one phase pair every 4 to 5 clock edges (12 to 15
+fire intervals in 1.0 to 1.9 us). Bursts are one fire long at tt and the fast
+corners and two fires long at the slow corners at 3.0 V, as the slow transfer
+leaves the first sample low.
 
 ## 3 Use
 
