@@ -159,3 +159,17 @@ kept when the fix lands, so the same slip is not made twice.
        together defeat ngspice's first Newton run.
      - Initial conditions on phi and both flying capacitors, and ngspice's
        ``noopiter`` option, which goes straight to gmin stepping.
+   * - The startup and step decks printed no ``t_up_us`` and ``vout_ext``, and
+       each ran twice.
+     - ``.meas`` results of the netlist are printed but are not vectors in
+       ``.control``, so the ``let`` lines failed, and after the error ngspice
+       ran the netlist's transient again.
+     - The measures moved into the control block (``meas tran ...``), where
+       they are vectors.
+   * - Four conv runs at 0.1 mA, the ff_cold startup run and 27 of 200 offset
+       samples stop with "timestep too small" even at reltol 1e-4.
+     - Not found yet. The point of failure moves with tolerances and small
+       circuit changes, and tends to sit on a clock-source corner or at the
+       end of the CLKP pulse. The named node (usually the clock pin) is only
+       the first one that did not converge.
+     - Open. The rows stand in ``signoff/pending``.

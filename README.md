@@ -56,14 +56,14 @@ The rows of the specification are summarised in the table below.
 | Row | Limit | Figure, schematic | Status |
 |---|---|---|---|
 | typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.2045 V | met |
-| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1945 to 1.2127 V in 17 of 20 runs | open: 3 runs at 0.1 mA, 3.6 V stop in ngspice |
-| ripple (same runs) | 80 mV or less | 25.4 to 70.7 mV in 17 of 20 runs | open: the same 3 runs |
+| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1945 to 1.2127 V in 16 of 20 runs | open: 4 runs at 0.1 mA stop in ngspice |
+| ripple (same runs) | 80 mV or less | 25.4 to 70.7 mV in 16 of 20 runs | open: the same 4 runs |
 | eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.4 to 61.0 % | met |
 | force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.222 V (ss_hot) to 1.290 V (ff_cold) | met |
 | startup_time (1.2 kohm) | 10 us or less | 1.17 to 1.62 us at four corners | open: the ff_cold run stops in ngspice |
 | startup_peak | 1.32 V or less | 1.228 to 1.258 V at four corners | open: the same run |
 | cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | tt -11.4 to +11.8 mV, ff_hot -21.0 to +20.8 mV | open: missed at ff_hot, 27 of 200 samples stop in ngspice |
-| iq_noload (tt) | 50 uA or less | IQ_FIGURE | IQ_STATUS |
+| iq_noload (tt) | 50 uA or less | 18.9 uA over two fire intervals (16.8 us) | met |
 | step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.179 to 1.2657 V | open: 1.2657 V at ff_cold |
 | model_err, ctrl_bench, ctrl_reset, flow rows | see specification | not built yet | open |
 | eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 71.0 % | met |
@@ -89,7 +89,12 @@ The converter runs are made with these commands.
 | `make layout`, `make model`, `make flow`, `make datasheet` | Not built yet; each fails with a message |
 
 CI (`.ci/run`) installs what it needs, checks the tools, calls `make test` and
-prints `signoff/pending`.
+prints `signoff/pending`. The run of commit 077eb54 took 107 minutes on 8
+cores (669 CPU minutes), far above the 30 minutes aimed at. The startup and
+step decks of that run read `.meas` results in `.control`, which ngspice keeps
+out of reach, so they did not print `t_up_us` and `vout_ext` and ran twice; the
+figures for those rows above are the `.meas` lines of that run. Both decks now
+measure in the control block, and the no-load run stops after one interval.
 
 ## 4 Tools
 
