@@ -12,7 +12,7 @@ SIM     := signoff sim $(CONFIG)
 
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
-                 sup_release lvlsh_pulse ov_guard cout_leak fire_timing
+                 sup_release lvlsh_pulse ov_guard cout_leak cout_packet fire_timing
 
 .PHONY: all ctrl ctrl-update typ corners mc blocks test unit signoff pending \
         layout model flow datasheet $(BLOCK_BENCHES) clean

@@ -9,11 +9,15 @@ cmpofs: comparator and divider trip point on a slow VOUT ramp
 * It supplies the divider, the comparator and the strobe driver.
 Vramp  vramp  0     pwl(0 1.18 0.2u 1.18 2.2u 1.22)
 Rout   vramp  vout  0.5
+* Part of the output capacitor that sits on VOUT in the converter. Without it
+* VOUT is a sub-picosecond node behind 0.5 ohm, on which runs stop.
+Cout   vout   0     100p
 
 * ---- Strobe ----
 * CLK pulse at each edge of 20 MHz, 4 ns wide, buffered in the VOUT domain
 Vclk   clksrc 0     pulse(0 1.2 10n 1n 1n 3n 25n)
 Rclk   clksrc clkin 50
+Cwin   clkin  0     10f
 Xinv1  clkb   clkin vout  0  sg13g2_inv_1
 Xinv2  clkp   clkb  vout  0  sg13g2_inv_1
 Cwclk  clkp   0     10f

@@ -6,11 +6,14 @@ conv: converter regulating into a current load
 .include ip/cuyama.spice
 .include benches/frontend.inc
 
-* Eleven fire intervals after the settling time, so the measurement always
-* finds ten whole ones. The flying capacitance follows the corner's MIM
-* (54, 60 and 66 pF at vcore 1.14, 1.2 and 1.26 V).
-.param cfly  = {54p + (vcore - 1.14) * 100p}
-.param tstop = {0.6u + 11 * 2 * cfly * (vdd - 2.4) / iload}
+* Eleven fire intervals after the settling time at full load, so the
+* measurement always finds ten whole ones. At light load five are simulated
+* for an even four, since the mean and the ripple need no more. The flying
+* capacitance follows the corner's MIM (54, 60 and 66 pF at vcore 1.14, 1.2
+* and 1.26 V).
+.param cfly      = {54p + (vcore - 1.14) * 100p}
+.param intervals = {iload > 0.5m ? 11 : 5}
+.param tstop     = {0.6u + intervals * 2 * cfly * (vdd - 2.4) / iload}
 
 VVIN    vin_src  0        {vdd}
 RFORCE  force    0        10k

@@ -9,7 +9,8 @@ time scale, vector names in the first line): time, VIN at the pin, VOUT, the
 phase signal P1, and the running integrals of input charge, input energy,
 output energy and VOUT. A fire toggles P1, so every crossing of P1 through
 half of VIN is one fire. The window runs from one fire to a later one, so a
-partial interval never biases the averages.
+partial interval never biases the averages. Below a light-load current the
+window holds an even number of intervals, because the two units alternate.
 """
 
 import argparse
@@ -88,10 +89,22 @@ def bursts(times, half_period):
     return lengths
 
 
-def measure(table, start, minimum_intervals, half_period):
+def load_current(table):
+    """Mean load current of the whole record, from output energy over integrated VOUT."""
+    area = table["aout"][-1] - table["aout"][0]
+    if area <= 0:
+        raise MeasureError(f"integrated output {area:.4g} V s is not positive")
+    return (table["eout"][-1] - table["eout"][0]) / area
+
+
+def measure(table, start, minimum_intervals, half_period, light_load=0.0, light_intervals=None):
     times = [t for t in fire_times(table) if t >= start]
     if len(times) < 2:
         raise MeasureError(f"{len(times)} fire(s) after {start * 1e6:.3f} us, no whole interval")
+    if light_intervals is not None and load_current(table) < light_load:
+        minimum_intervals = light_intervals
+        if (len(times) - 1) % 2:
+            times = times[:-1]
     intervals = len(times) - 1
     if intervals < minimum_intervals:
         raise MeasureError(f"{intervals} fire intervals after {start * 1e6:.3f} us, "
@@ -122,10 +135,15 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="earliest fire, s")
     parser.add_argument("--intervals", type=int, default=10, help="fewest fire intervals")
     parser.add_argument("--half-period", type=float, default=25e-9, help="clock half period, s")
+    parser.add_argument("--light-load", type=float, default=0.0,
+                        help="load current below which --light-intervals applies, A")
+    parser.add_argument("--light-intervals", type=int, default=None,
+                        help="fewest fire intervals at light load, counted even")
     parser.add_argument("--only", default="", help="comma-separated figures to print")
     args = parser.parse_args(argv)
     try:
-        figures = measure(read_table(args.table), args.start, args.intervals, args.half_period)
+        figures = measure(read_table(args.table), args.start, args.intervals, args.half_period,
+                          args.light_load, args.light_intervals)
     except MeasureError as error:
         print(f"convmeas: {error}", file=sys.stderr)
         return 1

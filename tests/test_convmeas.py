@@ -126,6 +126,41 @@ def test_window_with_no_fire_fails(tmp_path):
         convmeas.measure(convmeas.read_table(path), 1e-6, 10, HALF)
 
 
+def test_light_load_takes_an_even_count(tmp_path):
+    path = tmp_path / "conv.dat"
+    # 0.1 mA and six fires: five intervals found, four kept. The first fire
+    # comes half an interval in, so the output saws about 1.2 V.
+    synthetic(path, regular_fires(6, interval=1e-6, first=0.5e-6), iload=0.1e-3, packet=100e-12)
+    figures = convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF, 0.5e-3, 4)
+    assert figures["fire_intervals"] == 4
+    assert figures["window_us"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["vout_mean"] == pytest.approx(1.2, abs=0.001)
+
+
+def test_light_rule_not_applied_at_full_load(tmp_path):
+    path = tmp_path / "conv.dat"
+    # 1 mA with five intervals must still fail the ten-interval minimum
+    synthetic(path, regular_fires(6))
+    with pytest.raises(convmeas.MeasureError, match="at least 10"):
+        convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF, 0.5e-3, 4)
+
+
+def test_light_load_with_too_few_intervals_fails(tmp_path):
+    path = tmp_path / "conv.dat"
+    # three intervals found, two kept, against four needed
+    synthetic(path, regular_fires(4, interval=1e-6), iload=0.1e-3, packet=100e-12)
+    with pytest.raises(convmeas.MeasureError, match="at least 4"):
+        convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF, 0.5e-3, 4)
+
+
+def test_load_current_known_answer(tmp_path):
+    heavy, light = tmp_path / "a.dat", tmp_path / "b.dat"
+    synthetic(heavy, regular_fires(12), iload=1e-3)
+    synthetic(light, regular_fires(6, interval=1e-6), iload=0.1e-3, packet=100e-12)
+    assert convmeas.load_current(convmeas.read_table(heavy)) == pytest.approx(1e-3, rel=0.02)
+    assert convmeas.load_current(convmeas.read_table(light)) == pytest.approx(0.1e-3, rel=0.02)
+
+
 def test_missing_file_fails(tmp_path):
     assert convmeas.main([str(tmp_path / "absent.dat")]) == 1
 
