@@ -10,7 +10,9 @@ Cuyama-Split block results
 ================
 
 Every block bench was run once at tt by ``make blocks CORNER=tt`` on the
-schematics (junction areas and estimated wire loads, no layout). The table
+schematics (junction areas and estimated wire loads, no layout). The output
+capacitor's two benches were run again with ``signoff sim`` after it was
+rebuilt from repeated cells (commit 40308f6). The table
 gives each figure against the block budget of the plan. These benches are not
 rows of the specification, so sign-off does not judge them.
 
@@ -73,8 +75,13 @@ rows of the specification, so sign-off does not judge them.
      - yes
    * - cout_leak
      - Gate current at 1.26 V, capacitance at vcore
-     - below 1 pA, 5.16 nF
+     - below 1 pA, 5.35 nF
      - 4 uA or less, 5 nF or more
+     - yes
+   * - cout_packet
+     - Peak above the settled level after 158 pC in 5 ns from 1.19 V
+     - 2.40 mV
+     - 5 mV or less
      - yes
    * - fire_timing
      - Earliest and latest FIRE_HV change after a CLK edge, toggles against
@@ -87,7 +94,10 @@ rows of the specification, so sign-off does not judge them.
 ===============
 
 The corners below were run while the blocks were designed, one bench at one
-corner with ``signoff sim``, on the netlists that are committed. They are the
+corner with ``signoff sim``, on the netlists that are committed. The output
+capacitor's figures come from its netlist of repeated cells (commit 40308f6),
+and the others from the netlists before it, which that commit does not
+change. They are the
 only runs away from tt so far. The slow and fast crossings of the
 specification's ranges are not all run yet.
 
@@ -138,6 +148,10 @@ specification's ranges are not all run yet.
      - 1.449 V, 1.437 V
      - met
    * - cout_leak
+     - ss_cold, ss_hot
+     - 5.08, 4.99 nF, gate current below 1 pA
+     - capacitance 0.01 nF under 5 nF at ss_hot
+   * - cout_packet
      - ss_cold, ss_hot, ff_hot, ff_cold
-     - 4.90, 4.83, 5.42, 5.49 nF, gate current below 1 pA
-     - capacitance under 5 nF at the slow corners
+     - peak 2.48, 2.46, 2.33, 2.35 mV above the settled level
+     - met (5 mV)

@@ -165,3 +165,69 @@ Nothing was simulated for them. Each is entered below with its outcome.
 
 The level shifter's port list gains VREF for R2-2. No other port or block
 changed.
+
+2 Review of the first cut
+=========================
+
+The first cut of the whole converter was reviewed from its netlists, a whole
+sign-off run and the waveforms of the runs with the least margin. The table
+gives each finding with its state in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC1
+     - The MOS part of the output capacitor was four sg13_hv_nmos instances
+       of 2400 fingers. The kit's hv model gives each instance 35 ohm of gate
+       resistance, so the array had 8.75 ohm in series and a fire landed on
+       the MIM alone, about 45 mV above the settled level at ff_cold.
+     - breaks step_vout at ff_cold, most of the ripple margin
+     - The array is four quadrants, each one device with m=60 of the repeated
+       40-finger cell (240 cells, 0.15 ohm in series).
+     - Block bench ``cout_packet`` (make target): peak 2.33 to 2.48 mV above
+       the level 100 ns later at all five corners, against 5 mV. Rows ripple
+       and step_vout at the fast corners in the sign-off run.
+   * - FC2
+     - The whole sign-off run took 56.6 minutes and 339 CPU minutes on 8
+       cores, the longest run 24.8 minutes, about 290 accepted time points a
+       clock edge at tt.
+     - CI at its limit
+     - Light-load conv runs average over an even four intervals in place of
+       ten. Looser tolerances were tried and are not kept (FC3).
+     - Open. The sign-off run's CPU time stands in ``signoff/pending``
+       (``ci_time``).
+   * - FC3
+     - Whole-converter runs and offset samples stop with "timestep too
+       small".
+     - rows unmeasured at some corners
+     - Not found. The bench nodes of the offset run carry the capacitance of
+       what they stand for (10 fF strobe wire, 100 pF of output capacitor),
+       which does not stop every sample from stopping. See the design
+       failures.
+     - Open. The affected rows stand in ``signoff/pending``.
+   * - FC4
+     - Output-referred offset at ff_hot of 7.0 mV sigma.
+     - breaks cmp_offset at ff_hot
+     - Not started.
+     - Row cmp_offset, listed in ``signoff/pending``.
+   * - FC5
+     - Comparator supply 3.9 uA at tt and 5.7 uA at ff_hot (3 uA), supervisor
+       hysteresis 24 mV (30 mV), output capacitor under 5 nF at ss_hot,
+       divider drift 0.58 mV at ss_cold (0.5 mV).
+     - minor
+     - Output capacitor now 4.99 nF at ss_hot, 5.08 nF at ss_cold and
+       5.35 nF at tt (``cout_leak``). The others are recorded and not mended.
+     - Block results.
+   * - FC6
+     - Every run warned that the standard-cell subcircuits were defined
+       twice.
+     - minor
+     - The configuration no longer includes the cell library, which signoff
+       brings itself.
+     - Run logs of the sign-off run.

@@ -126,6 +126,14 @@ kept when the fix lands, so the same slip is not made twice.
      - hv MOS capacitance drops at 1.14 V and the MIM is 0.9x at cap bcs.
      - None within the 1 mm2 area budget. The slow corners carry the smallest
        packets, so the ripple there stays low (``cout_leak``).
+   * - A fire landed on the MIM part of the output capacitor alone, and VOUT
+       rose about 45 mV above its settled level for about 30 ns at ff_cold.
+     - The kit's hv model gives every instance 35 ohm of gate resistance
+       whatever its fingers, so four large instances put 8.75 ohm in series
+       with the MOS part.
+     - Each quadrant is one device with m=60 of the 40-finger cell that the
+       layout repeats. ``cout_packet`` reads 2.3 to 2.5 mV of peak at the five
+       corners.
    * - The controller had one clock inverter a register and a two-stage
        reset release, 160 transistors, about 40 % of a converter run's
        device evaluation.
@@ -168,8 +176,26 @@ kept when the fix lands, so the same slip is not made twice.
        they are vectors.
    * - Four conv runs at 0.1 mA, the ff_cold startup run and 27 of 200 offset
        samples stop with "timestep too small" even at reltol 1e-4.
-     - Not found yet. The point of failure moves with tolerances and small
-       circuit changes, and tends to sit on a clock-source corner or at the
-       end of the CLKP pulse. The named node (usually the clock pin) is only
-       the first one that did not converge.
-     - Open. The rows stand in ``signoff/pending``.
+     - Not found yet. The named node (``clk`` or ``vout``) is only the first
+       in node order that did not converge. In offset sample 14 at tt, which
+       stops at 1.01037 us, 0.37 ns into a rising strobe ramp, the last
+       accepted point shows nothing unusual, and the step then falls by
+       eighths to 1e-21 s. That sample finishes with any one of these
+       changes: no flip-flop load, trapezoidal integration, reltol 1e-5, a
+       0.5 ns step cap, gmin 1e-10, or rfmode=1 on the lv devices. None is
+       therefore shown to be a mend.
+     - Open. The rows stand in ``signoff/pending``. The offset bench now
+       carries 10 fF on its strobe input and 100 pF on VOUT, and 2 of 40
+       samples at tt still stop (``signoff sim cmpofs --corner tt --samples
+       40`` on commit 40308f6).
+   * - With reltol 1e-3 a conv run at tt, 1 mA took about a tenth of the
+       time points of reltol 1e-4 (1119 accepted against 11482 a
+       microsecond) but stopped within 0.3 to 0.9 us at tt, ss_hot and
+       ff_cold.
+     - The same stop, now at the end of the CLKP pulse, where the delay
+       inverter of the pulse gate (``dly``, ``dlyb``) switches. abstol
+       1e-10, ngspice's cshunt of 1 fF on every net, a 1 ns step cap and
+       trapezoidal integration each moved the stop but did not remove it in
+       every run tried.
+     - Not kept. reltol stays 1e-4. These were ngspice runs of the conv deck
+       that ``signoff sim`` writes, with the options changed, outside CI.

@@ -42,11 +42,17 @@ The blocks are listed in the table below.
 | cmp | `ip/cmp.spice` | sg13_lv, rhigh, cap_cmim | Preamplifier, StrongARM latch and SR latch |
 | divider | `ip/divider.spice` | rhigh, cap_cmim | Compensated 4/5 feedback divider |
 | ctrl | `ip/ctrl.spice` | sg13g2_stdcell | Pulse-skipping decision, generated from `rtl/ctrl.sv` |
-| cout | `ip/cout.spice` | sg13_hv, cap_cmim | 5.2 nF output capacitor (tt), hv MOS under MIM |
+| cout | `ip/cout.spice` | sg13_hv, cap_cmim | 5.35 nF output capacitor (tt), hv MOS of 240 repeated cells under MIM |
 
 ## 2 Results
 
-All figures below come from one `signoff run` of the whole configuration on
+The output capacitor was rebuilt from repeated cells at commit 40308f6, which
+took the ripple at tt, 3.3 V and 1 mA from 48.3 to 21.3 mV and put the mean
+output of the converter runs at 1.1985 to 1.2130 V and their ripple at 12.5 to
+27.9 mV (19 of 21 conv runs of a sign-off run of 40308f6 that was not run to
+its end, schematics). `signoff/pending` gives the state of each open row from
+that run. The table below is still the earlier run. Its figures come from one
+`signoff run` of the whole configuration on
 commit 077eb54, on the schematics (kit devices with junction areas and
 estimated wire loads, no layout extracted yet). Rows that are not met, or that
 could not be measured, are listed in `signoff/pending` with their reasons.
@@ -90,7 +96,9 @@ The converter runs are made with these commands.
 
 CI (`.ci/run`) installs what it needs, checks the tools, calls `make test` and
 prints `signoff/pending`. The run of commit 077eb54 took 107 minutes on 8
-cores (669 CPU minutes), far above the 30 minutes aimed at. The startup and
+cores (669 CPU minutes) and that of 370263d 56.6 minutes, far above the 30
+minutes aimed at. Light-load conv runs now average over an even four fire
+intervals in place of ten. The startup and
 step decks of that run read `.meas` results in `.control`, which ngspice keeps
 out of reach, so they did not print `t_up_us` and `vout_ext` and ran twice; the
 figures for those rows above are the `.meas` lines of that run. Both decks now
