@@ -9,8 +9,9 @@ cmpofs: comparator and divider trip point on a slow VOUT ramp
 * It supplies the divider, the comparator and the strobe driver.
 Vramp  vramp  0     pwl(0 1.18 0.2u 1.18 2.2u 1.22)
 Rout   vramp  vout  0.5
-* Part of the output capacitor that sits on VOUT in the converter. Without it
-* VOUT is a sub-picosecond node behind 0.5 ohm, on which runs stop.
+* Part of the output capacitor that sits on VOUT in the converter, so that
+* VOUT is not a sub-picosecond node behind 0.5 ohm. Some samples still stop
+* in ngspice with it.
 Cout   vout   0     100p
 
 * ---- Strobe ----
