@@ -4,10 +4,12 @@ cmpofs: comparator and divider trip point on a slow VOUT ramp
 * ---------------------------------------------------------------------------
 
 * ---- Output ramp ----
-* VOUT rises 1.18 to 1.22 V over 2 us, 0.5 mV a strobe at the output. A part
-* whose trip lies outside the ramp gives no figure and fails the row.
+* VOUT rises 1.18 to 1.22 V over 1 us, 1 mV a strobe at the output. A part
+* whose trip lies outside the ramp gives no figure and fails the row. The
+* 1 mV step adds 0.29 mV rms of rounding to a spread of several mV, and
+* halves the run against 0.5 mV a strobe.
 * It supplies the divider, the comparator and the strobe driver.
-Vramp  vramp  0     pwl(0 1.18 0.2u 1.18 2.2u 1.22)
+Vramp  vramp  0     pwl(0 1.18 0.1u 1.18 1.1u 1.22)
 Rout   vramp  vout  0.5
 * Part of the output capacitor that sits on VOUT in the converter, so that
 * VOUT is not a sub-picosecond node behind 0.5 ohm. Some samples still stop
@@ -33,16 +35,16 @@ Xcmp   vout   0     clkp  vfb  vref  dec  cmp
 Xff    q      qn    clkb  dec  vout  vout  0  sg13g2_dfrbp_1
 Cwdec  dec    0     3f
 
-.tran 0.1n 2.3u 0 1n
+.tran 0.1n 1.15u 0 1n
 .save v(vramp) v(q)
 
 * ---- Figures ----
 * The flip-flop samples DEC at the fall of CLKP, as the controller does, so
-* its first falling Q marks the first low decision. The ramp moves less than
-* 0.1 mV between that strobe and the Q edge.
-.meas tran vout_trip find v(vramp) when v(q)=0.6 fall=1 td=0.2u
+* its first falling Q marks the first low decision. The ramp moves about
+* 0.2 mV between that strobe and the Q edge, which the figure keeps.
+.meas tran vout_trip find v(vramp) when v(q)=0.6 fall=1 td=0.1u
 * The trip lies between the last high strobe and the first low one, so half
-* a strobe step (0.25 mV) is taken off.
-.meas tran offset_mv param='(vout_trip-0.00025-1.2)*1000'
+* a strobe step (0.5 mV) is taken off.
+.meas tran offset_mv param='(vout_trip-0.0005-1.2)*1000'
 
 .end

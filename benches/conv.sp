@@ -7,12 +7,14 @@ conv: converter regulating into a current load
 .include benches/frontend.inc
 
 * Eleven fire intervals after the settling time at full load, so the
-* measurement always finds ten whole ones. At light load five are simulated
-* for an even four, since the mean and the ripple need no more. The flying
-* capacitance follows the corner's MIM (54, 60 and 66 pF at vcore 1.14, 1.2
-* and 1.26 V).
+* measurement always finds ten whole ones. At light load three are simulated
+* for an even two, one fire of each unit, since the mean and the ripple need
+* no more (two and four intervals of one run agree within 0.04 mV of ripple
+* and 0.002 point of efficiency at tt, 3.3 V, 0.1 mA, run of d6c93b7). The
+* flying capacitance follows the corner's MIM (54, 60 and 66 pF at vcore
+* 1.14, 1.2 and 1.26 V).
 .param cfly      = {54p + (vcore - 1.14) * 100p}
-.param intervals = {iload > 0.5m ? 11 : 5}
+.param intervals = {iload > 0.5m ? 11 : 3}
 .param tstop     = {0.6u + intervals * 2 * cfly * (vdd - 2.4) / iload}
 
 VVIN    vin_src  0        {vdd}

@@ -12,13 +12,15 @@ VILM    vout     vload    0
 RLEAK   vload    0        1G
 
 * Started just under the trip point, so the first fire comes at once and the
-* second one closes a whole interval (7.2 us at tt).
+* second one closes a whole interval (fires at 0.015 and 7.237 us at tt in
+* the run of d6c93b7). The run ends at 8 us; a longer interval leaves one
+* fire and the measurement fails.
 * One resting state for the toggle stage and both flying capacitors. The
 * operating point does not converge at ss_cold without it.
 .ic v(vout)=1.195 v(xdut.xphasegen.phi)=0
 .ic v(xdut.xpower.ta)=1.195 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.195
 .save v(vin) v(vout) v(xdut.p1) i(vamin) i(vilm)
-.tran 1n 10u 0 5n
+.tran 1n 8u 0 5n
 
 .control
 set wr_singlescale

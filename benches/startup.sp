@@ -11,7 +11,9 @@ RFORCE  force    0        10k
 RLOAD   vout     0        1.2k
 
 .save v(vout)
-.tran 1n 3.5u 0 5n
+* VIN ramps up over 1 us and every corner reached 1.14 V by 1.6 us in the
+* run of 40308f6, so 2.5 us leaves the peak after regulation in view.
+.tran 1n 2.5u 0 5n
 
 * Measured in the control block, where the results are vectors.
 .control

@@ -176,18 +176,29 @@ kept when the fix lands, so the same slip is not made twice.
        they are vectors.
    * - Four conv runs at 0.1 mA, the ff_cold startup run and 27 of 200 offset
        samples stop with "timestep too small" even at reltol 1e-4.
-     - Not found yet. The named node (``clk`` or ``vout``) is only the first
-       in node order that did not converge. In offset sample 14 at tt, which
-       stops at 1.01037 us, 0.37 ns into a rising strobe ramp, the last
-       accepted point shows nothing unusual, and the step then falls by
-       eighths to 1e-21 s. That sample finishes with any one of these
-       changes: no flip-flop load, trapezoidal integration, reltol 1e-5, a
-       0.5 ns step cap, gmin 1e-10, or rfmode=1 on the lv devices. None is
-       therefore shown to be a mend.
-     - Open. The rows stand in ``signoff/pending``. The offset bench now
-       carries 10 fF on its strobe input and 100 pF on VOUT, and 2 of 40
-       samples at tt still stop (``signoff sim cmpofs --corner tt --samples
-       40`` on commit 40308f6).
+     - Partly found. With ngspice's debug output (``set ngdebug``) every
+       stopped offset sample that was rerun (14 with the default Sparse 1.3
+       solver; 17, 19 and 33 with KLU and 5 with KLU and merged comparator
+       resistors) shows the same event. One Newton step from an ordinary
+       accepted point diverges: r3_cmc warns of internal voltages beyond its
+       vmax of 9.9e9 V, KLU reports the matrix singular at the internal node
+       ``i1`` of an rhigh device (comparator preamplifier load or tail,
+       divider string), and from then on every node is NaN. Each retry at an
+       eighth of the step fails the same way down to 1e-21 s, which is why
+       the named node (``clk`` or ``vout``) is only the first in node order.
+       The OSDI devices read their voltages from the last Newton iterate, so
+       a retry seems to start from the NaN and not from the last accepted
+       point; this reading of ngspice's OSDI load code was not tested. The
+       event is rare and moves with any change: of the same 40 offset
+       samples at tt on the deck of d6c93b7, 2 stop with Sparse 1.3, 3 with
+       KLU and 2 with KLU and rshunt=1e12, each a different set, and 2 with
+       the comparator's 30 rhigh segments merged into three instances. In the converter, KLU let the
+       ff_cold runs of conv at 3.6 V and 1 mA and of startup finish, while
+       conv at 0.1 mA and step still stopped at the start of a clock ramp
+       (1.16 and 0.81 us).
+     - Open. No setting or circuit change removed every stop; the rows stand
+       in ``signoff/pending``. These were single ngspice runs of the decks
+       that ``signoff sim`` writes, outside CI, at commit d6c93b7.
    * - With reltol 1e-3 a conv run at tt, 1 mA took about a tenth of the
        time points of reltol 1e-4 (1119 accepted against 11482 a
        microsecond) but stopped within 0.3 to 0.9 us at tt, ss_hot and
@@ -199,3 +210,26 @@ kept when the fix lands, so the same slip is not made twice.
        every run tried.
      - Not kept. reltol stays 1e-4. These were ngspice runs of the conv deck
        that ``signoff sim`` writes, with the options changed, outside CI.
+   * - The whole sign-off run of 40308f6 took 298 CPU minutes against 200,
+       and single runs up to about 21 minutes against 10.
+     - About 200 accepted and 80 rejected time points a clock edge at
+       reltol 1e-4, skip edges as dear as fires (1.6 us of conv at tt and
+       0.1 mA: 12,979 accepted, 5,305 rejected, 69,097 iterations), and
+       light-load and start-up runs longer than their rows need. The
+       rejections are truncation-error rejections: itl4=30 gave the same
+       counts on an offset sample.
+     - Runs cut to what their rows read, each checked at tt on the same
+       trajectory: conv at light load simulates three intervals and measures
+       two (1.2089 V, 19.51 mV, 50.989 % against 1.2089 V, 19.55 mV,
+       50.987 % over four); startup ends at 2.5 us (same 1.2758 us and
+       1.2354 V as at 3.5 us); force measures over 1.2 to 1.7 us (same
+       1.2702 V); iq ends at 8 us, after the second fire at 7.237 us; the
+       offset ramp runs at 1 mV a strobe over 1 us (same 38 samples at tt:
+       mean 0.284 to 0.567 mV, sigma 3.725 to 3.732 mV, at 13 s a sample
+       against 29 s). Not kept: step cut to 3.5 us, whose lowest output
+       at tt lay after 3.5 us (1.1888 against 1.1883 V); trtol=20, under
+       which conv at tt, 3.3 V, 1 mA stopped at 19 ns; chgtol=1e-13, under
+       which conv and startup at ff_cold stopped within 0.25 us; KLU in
+       place of Sparse 1.3, which cost the same (287 against 283 s) and
+       moved the stops (FC3). Single runs outside CI at tt, on d6c93b7 and
+       its working tree.
