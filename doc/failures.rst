@@ -231,5 +231,5 @@ kept when the fix lands, so the same slip is not made twice.
        which conv at tt, 3.3 V, 1 mA stopped at 19 ns; chgtol=1e-13, under
        which conv and startup at ff_cold stopped within 0.25 us; KLU in
        place of Sparse 1.3, which cost the same (287 against 283 s) and
-       moved the stops (FC3). Single runs outside CI at tt, on d6c93b7 and
-       its working tree.
+       moved the stops (FC3). Single runs outside CI at tt and ff_cold, on
+       d6c93b7 and its working tree.
