@@ -198,19 +198,32 @@ gives each finding with its state in the project now.
        cores, the longest run 24.8 minutes, about 290 accepted time points a
        clock edge at tt.
      - CI at its limit
-     - Light-load conv runs average over an even four intervals in place of
-       ten. Looser tolerances were tried and are not kept (FC3).
-     - Open. The sign-off run's CPU time stands in ``signoff/pending``
-       (``ci_time``).
+     - Runs cut to what their rows read, each checked at tt on the same
+       trajectory: light-load conv over two fire intervals, the offset ramp
+       at 1 mV a strobe over 1 us, startup to 2.5 us, force over a 0.5 us
+       window, iq to 8 us. These took 20 to 60 % off those runs at tt. A
+       step run cut to 3.5 us lost its lowest output at tt and was not kept.
+       trtol=20, chgtol=1e-13, reltol 1e-3 and trapezoidal integration each
+       stopped runs that finish at the reference settings, and are not kept
+       (see the design failures).
+     - Open. The run of 0b2dbda took 85.3 minutes in CI on 8 cores, 524
+       run-minutes, the longest run 26.6 minutes, on a machine that ran the
+       typ_vout deck about 2.5 times slower than the one that timed 40308f6.
+       Run-minutes by bench in
+       the README; ``ci_time`` in ``signoff/pending``.
    * - FC3
      - Whole-converter runs and offset samples stop with "timestep too
        small".
      - rows unmeasured at some corners
-     - Not found. The bench nodes of the offset run carry the capacitance of
-       what they stand for (10 fF strobe wire, 100 pF of output capacitor),
-       which does not stop every sample from stopping. See the design
+     - Partly found: a Newton step from an ordinary accepted point diverges,
+       the matrix goes singular at an internal node of an rhigh device, and
+       every node is NaN from then on, so each shorter retry fails too. KLU,
+       rshunt, merged resistor segments and the bench loads on the offset
+       run each moved the stops without removing them. See the design
        failures.
-     - Open. The affected rows stand in ``signoff/pending``.
+     - Open. In the run of 0b2dbda five converter runs at ff_cold and
+       ss_cold and 8 of 200 offset samples stop; the rows stand in
+       ``signoff/pending``.
    * - FC4
      - Output-referred offset at ff_hot of 7.0 mV sigma.
      - breaks cmp_offset at ff_hot

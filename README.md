@@ -46,39 +46,55 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The output capacitor was rebuilt from repeated cells at commit 40308f6, which
-took the ripple at tt, 3.3 V and 1 mA from 48.3 to 21.3 mV and put the mean
-output of the converter runs at 1.1985 to 1.2130 V and their ripple at 12.5 to
-27.9 mV (19 of 21 conv runs of a sign-off run of 40308f6 that was not run to
-its end, schematics). `signoff/pending` gives the state of each open row from
-that run. The table below is still the earlier run. Its figures come from one
-`signoff run` of the whole configuration on
-commit 077eb54, on the schematics (kit devices with junction areas and
-estimated wire loads, no layout extracted yet). Rows that are not met, or that
-could not be measured, are listed in `signoff/pending` with their reasons.
+The figures below come from one `signoff run` of the whole configuration in
+CI (`.ci/run`) on a clean clone of commit 0b2dbda, on the schematics (kit
+devices with junction areas and estimated wire loads, no layout extracted
+yet). Rows that are not met, or that could not be measured, are listed in
+`signoff/pending` with their reasons.
 
 The rows of the specification are summarised in the table below.
 
 | Row | Limit | Figure, schematic | Status |
 |---|---|---|---|
-| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.2045 V | met |
-| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1945 to 1.2127 V in 16 of 20 runs | open: 4 runs at 0.1 mA stop in ngspice |
-| ripple (same runs) | 80 mV or less | 25.4 to 70.7 mV in 16 of 20 runs | open: the same 4 runs |
-| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.4 to 61.0 % | met |
-| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.222 V (ss_hot) to 1.290 V (ff_cold) | met |
-| startup_time (1.2 kohm) | 10 us or less | 1.17 to 1.62 us at four corners | open: the ff_cold run stops in ngspice |
-| startup_peak | 1.32 V or less | 1.228 to 1.258 V at four corners | open: the same run |
-| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | tt -11.4 to +11.8 mV, ff_hot -21.0 to +20.8 mV | open: missed at ff_hot, 27 of 200 samples stop in ngspice |
-| iq_noload (tt) | 50 uA or less | 18.9 uA over two fire intervals (16.8 us) | met |
-| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.179 to 1.2657 V | open: 1.2657 V at ff_cold |
+| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.2001 V | met |
+| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1985 to 1.2130 V in 18 of 20 runs | open: the 2 ff_cold runs at 3.6 V stop in ngspice |
+| ripple (same runs) | 80 mV or less | 12.4 to 27.9 mV in 18 of 20 runs | open: the same 2 runs |
+| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 59.5 (ss_hot) to 60.5 % at four corners | open: the ff_cold run stops in ngspice |
+| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.229 V (ss_hot) to 1.294 V (ff_cold) | met |
+| startup_time (1.2 kohm) | 10 us or less | 1.17 to 1.60 us at four corners | open: the ff_cold run stops in ngspice at 1.36 us |
+| startup_peak | 1.32 V or less | 1.227 to 1.241 V at four corners | open: the same run |
+| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | tt -10.5 to +11.6 mV, ff_hot -21.3 to +21.1 mV | open: missed at ff_hot, 8 of 200 samples stop in ngspice |
+| iq_noload (tt) | 50 uA or less | 19.86 uA over one fire interval (7.22 us) | met |
+| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1871 to 1.2264 V at three corners | open: the ss_cold and ff_cold runs stop in ngspice |
 | model_err, ctrl_bench, ctrl_reset, flow rows | see specification | not built yet | open |
-| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 71.0 % | met |
+| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 64.8 % | missed (stretch, gates nothing) |
 | model_yield (stretch) | 99.7 % or more | not built yet | open |
 
-At 1 mA the converter fires one phase pair every 4 to 5 clock edges (12 to 15
-fire intervals in 1.0 to 1.9 us). Bursts are one fire long at tt and the fast
-corners and two fires long at the slow corners at 3.0 V, as the slow transfer
-leaves the first sample low.
+At 1 mA the converter fires one phase pair every few clock edges, in bursts of
+one fire at 3.6 V and of two or three at 3.0 V. The stretch row eff_3v0_typ
+read 71.0 % in the run of 077eb54, before the output capacitor was rebuilt;
+in this run tt gives 64.8 % where ss_hot gives 70.4 % and ff_hot 69.7 %. Its
+cause has not been looked into.
+
+The cost of that run is given by bench in the table below, as the minutes
+from each run's start to its log's end, summed over the bench's runs.
+
+| Bench | Runs | Run-minutes | Longest run |
+|---|---|---|---|
+| conv | 21 | 221.7 | 18.8 min (ff_hot, 3.6 V, 0.1 mA) |
+| startup | 5 | 76.2 | 26.6 min (ss_cold) |
+| cmpofs | 200 | 70.1 | 0.6 min |
+| force | 5 | 66.6 | 14.1 min (tt) |
+| step | 5 | 66.5 | 17.8 min (ss_hot) |
+| iq | 1 | 22.3 | 22.3 min |
+| typ_vout fault rerun | 1 | 9.0 | 9.0 min |
+
+The spec check took 76.1 minutes and the whole `.ci/run` 85.3 minutes on 8
+cores, against the aim of 30 minutes, 200 CPU minutes and 10 minutes a run
+(`ci_time` in `signoff/pending`). The runs share 8 cores, eight at a time. The
+typ_vout deck, rerun alone for the fault, took about 300 s a simulated
+microsecond here, against about 116 s on the machine that timed commit
+40308f6 at 48.8 minutes, so the two totals do not compare.
 
 ## 3 Use
 
@@ -95,14 +111,11 @@ The converter runs are made with these commands.
 | `make layout`, `make model`, `make flow`, `make datasheet` | Not built yet; each fails with a message |
 
 CI (`.ci/run`) installs what it needs, checks the tools, calls `make test` and
-prints `signoff/pending`. The run of commit 077eb54 took 107 minutes on 8
-cores (669 CPU minutes) and that of 370263d 56.6 minutes, far above the 30
-minutes aimed at. Light-load conv runs now average over an even four fire
-intervals in place of ten. The startup and
-step decks of that run read `.meas` results in `.control`, which ngspice keeps
-out of reach, so they did not print `t_up_us` and `vout_ext` and ran twice; the
-figures for those rows above are the `.meas` lines of that run. Both decks now
-measure in the control block, and the no-load run stops after one interval.
+prints `signoff/pending`. Runs are cut to what their rows read: light-load conv
+runs measure two whole fire intervals, the offset ramp moves 1 mV a strobe,
+startup ends at 2.5 us, force measures over 0.5 us and iq ends after its
+second fire. `doc/failures.rst` gives the check of each cut and the tolerance
+changes that were tried and not kept.
 
 ## 4 Tools
 
