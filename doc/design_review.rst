@@ -203,14 +203,14 @@ gives each finding with its state in the project now.
        at 1 mV a strobe over 1 us, startup to 2.5 us, force over a 0.5 us
        window, iq to 8 us. These took 20 to 60 % off those runs at tt. A
        step run cut to 3.5 us lost its lowest output at tt and was not kept.
-       trtol=20, chgtol=1e-13, reltol 1e-3 and trapezoidal integration each
-       stopped runs that finish at the reference settings, and are not kept
-       (see the design failures).
+       trtol=20, reltol 1e-3 and trapezoidal integration each stopped a run
+       that finishes at the reference settings, and chgtol=1e-13 stopped two
+       ff_cold runs within 0.25 us; none is kept (see the design failures).
      - Open. The run of 0b2dbda took 85.3 minutes in CI on 8 cores, 524
        run-minutes, the longest run 26.6 minutes, on a machine that ran the
        typ_vout deck about 2.5 times slower than the one that timed 40308f6.
-       Run-minutes by bench in
-       the README; ``ci_time`` in ``signoff/pending``.
+       Run-minutes by bench in the README; ``ci_time`` in
+       ``signoff/pending``.
    * - FC3
      - Whole-converter runs and offset samples stop with "timestep too
        small".

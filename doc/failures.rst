@@ -228,7 +228,9 @@ kept when the fix lands, so the same slip is not made twice.
        mean 0.284 to 0.567 mV, sigma 3.725 to 3.732 mV, at 13 s a sample
        against 29 s). Not kept: step cut to 3.5 us, whose lowest output
        at tt lay after 3.5 us (1.1888 against 1.1883 V); trtol=20, under
-       which conv at tt, 3.3 V, 1 mA stopped at 19 ns; chgtol=1e-13, under
+       which conv at tt, 3.3 V, 1 mA stopped at 19 ns; trapezoidal
+       integration and reltol 1e-3, under which 1.6 us of conv at tt and
+       0.1 mA stopped at 1.56 and 0.94 us; chgtol=1e-13, under
        which conv and startup at ff_cold stopped within 0.25 us; KLU in
        place of Sparse 1.3, which cost the same (287 against 283 s) and
        moved the stops (FC3). Single runs outside CI at tt and ff_cold, on
