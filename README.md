@@ -73,8 +73,12 @@ The rows of the specification are summarised in the table below.
 At 1 mA the converter fires one phase pair every few clock edges, in bursts of
 one fire at 3.6 V and of two or three at 3.0 V. The stretch row eff_3v0_typ
 read 71.0 % in the run of 077eb54, before the output capacitor was rebuilt;
-in this run tt gives 64.8 % where ss_hot gives 70.4 % and ff_hot 69.7 %. Its
-cause has not been looked into.
+in this run tt gives 64.8 % where ss_hot gives 70.4 % and ff_hot 69.7 %. From
+that run's conv.dat at 3.0 V and 1 mA, the input charge above half the output
+charge is 7.7 pC a fire at tt, 7.1 pC at ss_cold, 4.3 pC at ss_hot and 5.8 pC
+at ff_hot, while the block bench pwr_charge gives 4.4 pC of driver charge a
+fire at tt and 3.3 V (`make pwr_charge`, commit a250136). Where the rest goes
+at tt is not found yet.
 
 The cost of that run is given by bench in the table below, as the minutes
 from each run's start to its log's end, summed over the bench's runs.
