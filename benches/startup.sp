@@ -11,8 +11,9 @@ RFORCE  force    0        10k
 RLOAD   vout     0        1.2k
 
 .save v(vout)
-* VIN ramps up over 1 us and every corner reached 1.14 V by 1.6 us in the
-* run of 40308f6, so 2.5 us leaves the peak after regulation in view.
+* VIN ramps up over 1 us. The four corners that finished the 3.5 us run of
+* 40308f6 reached 1.14 V by 1.6 us and peaked at 1.227 to 1.241 V, the same
+* peaks as the 2.5 us runs of 0b2dbda, which leaves them in view.
 .tran 1n 2.5u 0 5n
 
 * Measured in the control block, where the results are vectors.

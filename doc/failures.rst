@@ -176,26 +176,27 @@ kept when the fix lands, so the same slip is not made twice.
        they are vectors.
    * - Four conv runs at 0.1 mA, the ff_cold startup run and 27 of 200 offset
        samples stop with "timestep too small" even at reltol 1e-4.
-     - Partly found. With ngspice's debug output (``set ngdebug``) every
-       stopped offset sample that was rerun (14 with the default Sparse 1.3
-       solver; 17, 19 and 33 with KLU and 5 with KLU and merged comparator
-       resistors) shows the same event. One Newton step from an ordinary
-       accepted point diverges: r3_cmc warns of internal voltages beyond its
-       vmax of 9.9e9 V, KLU reports the matrix singular at the internal node
-       ``i1`` of an rhigh device (comparator preamplifier load or tail,
-       divider string), and from then on every node is NaN. Each retry at an
-       eighth of the step fails the same way down to 1e-21 s, which is why
-       the named node (``clk`` or ``vout``) is only the first in node order.
-       The OSDI devices read their voltages from the last Newton iterate, so
-       a retry seems to start from the NaN and not from the last accepted
-       point; this reading of ngspice's OSDI load code was not tested. The
-       event is rare and moves with any change: of the same 40 offset
-       samples at tt on the deck of d6c93b7, 2 stop with Sparse 1.3, 3 with
-       KLU and 2 with KLU and rshunt=1e12, each a different set, and 2 with
-       the comparator's 30 rhigh segments merged into three instances. In the converter, KLU let the
-       ff_cold runs of conv at 3.6 V and 1 mA and of startup finish, while
-       conv at 0.1 mA and step still stopped at the start of a clock ramp
-       (1.16 and 0.81 us).
+     - Partly found. With ngspice's debug output (``set ngdebug``) the
+       stopped offset samples that were rerun show one event. One Newton
+       step from an ordinary accepted point diverges, and from then on every
+       node is NaN. With KLU (samples 17, 19 and 33, and 5 with merged
+       comparator resistors) KLU first reports the matrix singular at the
+       internal node ``i1`` of an rhigh device (comparator preamplifier load
+       or tail, divider string), and in samples 17 and 5 r3_cmc warns of
+       internal voltages beyond its vmax of 9.9e9 V. With Sparse 1.3 (sample
+       14) the log shows the NaN alone. Each retry at an eighth of the step
+       fails the same way down to 1e-21 s, which is why the named node
+       (``clk`` or ``vout``) is only the first in node order. The OSDI
+       devices read their voltages from the last Newton iterate, so a retry
+       seems to start from the NaN and not from the last accepted point;
+       this reading of ngspice's OSDI load code was not tested. The event is
+       rare and moves with any change: of the same 40 offset samples at tt
+       on the deck of d6c93b7, 2 stop with Sparse 1.3, 3 with KLU and 2 with
+       KLU and rshunt=1e12, each a different set, and 2 with the
+       comparator's 30 rhigh segments merged into three instances. In the
+       converter, KLU let the ff_cold runs of conv at 3.6 V and 1 mA and of
+       startup finish, while conv at 0.1 mA and step still stopped at the
+       start of a clock ramp (1.16 and 0.81 us).
      - Open. No setting or circuit change removed every stop; the rows stand
        in ``signoff/pending``. These were single ngspice runs of the decks
        that ``signoff sim`` writes, outside CI, at commit d6c93b7.
