@@ -4,40 +4,14 @@
 
 .subckt phasegen VIN VSS CLK FIRE_HV P1 P1B P2 P2B
 
-* ---- Clock input and edge pulse ----
+* ---- Clock input ----
 
 * Input buffer, fanout about 3
-XCKI1n      ckb0    CLK     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKI1p      ckb0    CLK     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* Long channel pair moves the FIRE_HV sample about 1 ns after the edge
-XCKI2n      ck0     ckb0    VSS     VSS  sg13_hv_nmos w=0.5u   l=1.5u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XCKI2p      ck0     ckb0    VIN     VIN  sg13_hv_pmos w=1u     l=1.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKI3n      ckb     ck0     VSS     VSS  sg13_hv_nmos w=0.5u   l=1.5u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XCKI3p      ckb     ck0     VIN     VIN  sg13_hv_pmos w=1u     l=1.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKI4n      ck      ckb     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKI4p      ck      ckb     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-
-* Pulse width delay, long channels for about 1 ns
-XCKD1n      ckd1    ck      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.8u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XCKD1p      ckd1    ck      VIN     VIN  sg13_hv_pmos w=1u     l=0.8u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKD2n      ckd2    ckd1    VSS     VSS  sg13_hv_nmos w=0.5u   l=0.8u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XCKD2p      ckd2    ckd1    VIN     VIN  sg13_hv_pmos w=1u     l=0.8u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKD3n      ckdb    ckd2    VSS     VSS  sg13_hv_nmos w=0.5u   l=0.8u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XCKD3p      ckdb    ckd2    VIN     VIN  sg13_hv_pmos w=1u     l=0.8u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKD4n      ckd     ckdb    VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XCKD4p      ckd     ckdb    VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-
-* XNOR of ck and its delay, low for one pulse width after each edge
-XEPna       pulb    ck      epx1    VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XEPnb       epx1    ckdb    VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XEPnc       pulb    ckb     epx2    VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XEPnd       epx2    ckd     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XEPpa       pulb    ck      epy     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XEPpb       pulb    ckdb    epy     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XEPpc       epy     ckb     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XEPpd       epy     ckd     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XEPIn       pul     pulb    VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XEPIp       pul     pulb    VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XCKI1n      ckb     CLK     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKI1p      ckb     CLK     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* Twelve transmission-gate gates on each clock phase
+XCKI2n      ck      ckb     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XCKI2p      ck      ckb     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * ---- Toggle stage ----
 
@@ -53,25 +27,44 @@ XMXFp       dnext   fireb   phib    VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=
 XMXSn       dnext   fireb   phi     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XMXSp       dnext   fire    phi     VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-* Master, closes on the rising edge of pul
-XMAn        m1      pulb    dnext   VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMAp        m1      pul     dnext   VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMIn        m2      m1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMIp        m2      m1      VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMFn        m1f     m2      VSS     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMFp        m1f     m2      VIN     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMKn        m1      pul     m1f     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMKp        m1      pulb    m1f     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+* The state is sampled straight at both clock edges by two latches and a
+* clock-steered output, so a skip edge switches only the clock buffer and
+* transmission-gate gates, with no delay chain or edge pulse. The new phi
+* reaches dnext through the mux, two inverters and the next-state gate, well
+* after the latch that sampled it has closed.
 
-* Slave, phi is the state bit. Keepers are weaker than the pass gates.
-XSLn        s1      pul     m2      VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XSLp        s1      pulb    m2      VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* Rising-edge latch, open while CLK is low
+XLRn        r1      ckb     dnext   VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLRp        r1      ck      dnext   VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLRIn       r2      r1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLRIp       r2      r1      VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XLRFn       r1f     r2      VSS     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLRFp       r1f     r2      VIN     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLRKn       r1      ck      r1f     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLRKp       r1      ckb     r1f     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+
+* Falling-edge latch, open while CLK is high
+XLFn        f1      ck      dnext   VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLFp        f1      ckb     dnext   VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLFIn       f2      f1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XLFIp       f2      f1      VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XLFFn       f1f     f2      VSS     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLFFp       f1f     f2      VIN     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLFKn       f1      ckb     f1f     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLFKp       f1      ck      f1f     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+
+* Output, the rising-edge latch while CLK is high and the other while low.
+* Both hold the same level on a skip edge.
+XOMRn       s1      ck      r2      VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XOMRp       s1      ckb     r2      VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XOMFn       s1      ckb     f2      VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XOMFp       s1      ck      f2      VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* phi is the state bit
 XSIn        phi     s1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XSIp        phi     s1      VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XSFn        phib    phi     VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XSFp        phib    phi     VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XSKn        s1      pulb    phib    VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XSKp        s1      pul     phib    VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 
 * ---- Break-before-make ----
 
