@@ -15,7 +15,7 @@ BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
                  sup_release lvlsh_pulse ov_guard cout_leak cout_packet fire_timing
 
 .PHONY: all ctrl ctrl-update typ corners mc blocks test unit signoff pending \
-        layout model flow datasheet $(BLOCK_BENCHES) clean
+        layout layout-plot model flow datasheet $(BLOCK_BENCHES) clean
 
 all: ctrl
 
@@ -57,12 +57,25 @@ blocks:
 	        | grep -v '^Not a sign-off' ; \
 	done | tee build/blocks/$(CORNER).txt
 
+# ---- Drawn power stage ----
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/layout/power.gds: layout/power.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/power.tcl </dev/null
+
+layout: build/layout/power.gds
+
+layout-plot: build/layout/power.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/power.gds doc/power_layout.png
+
 # ---- Tests and sign-off ----
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
+	signoff run signoff/power.toml
 	signoff run $(CONFIG)
 
 test: unit signoff
@@ -72,7 +85,7 @@ pending:
 
 # ---- Parts not built yet ----
 
-layout model flow datasheet:
+model flow datasheet:
 	@echo "make $@: this part of the converter is not built yet (see signoff/pending)" >&2
 	@exit 1
 

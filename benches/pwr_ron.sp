@@ -35,6 +35,17 @@ echo "r_s1_ohm = $&r1"
 echo "r_s2_ohm = $&r2"
 echo "r_s3_ohm = $&r3"
 echo "r_s4_ohm = $&r4"
+let rmax = r1
+if r2 > rmax
+  let rmax = r2
+end
+if r3 > rmax
+  let rmax = r3
+end
+if r4 > rmax
+  let rmax = r4
+end
+echo "ron_max_ohm = $&rmax"
 .endc
 
 .end

@@ -86,15 +86,22 @@ XS3An       ta      g3na    VOUT    VSS  sg13_hv_nmos w=60u    l=0.45u ng=6  as=
 XS3Ap       ta      g3pa    VOUT    VIN  sg13_hv_pmos w=8u     l=0.4u  ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 XS4A        ba      g4a     VSS     VSS  sg13_hv_nmos w=90u    l=0.45u ng=10 as=19.8p  ad=17.1p  ps=112.4u pd=93.8u
 
-* Flying capacitor, four 15 pF cells for a common-centroid array
-XCA1       ta      ba      cap_cmim w=100u l=100u
-XCA2       ta      ba      cap_cmim w=100u l=100u
-XCA3       ta      ba      cap_cmim w=100u l=100u
-XCA4       ta      ba      cap_cmim w=100u l=100u
+* Flying capacitor, four 15 pF cells for a common-centroid array. Each
+* cell is two 100u x 50u plates, since one MIM may not exceed 5625 um2.
+XCA1a      ta      ba      cap_cmim w=100u l=50u
+XCA1b      ta      ba      cap_cmim w=100u l=50u
+XCA2a      ta      ba      cap_cmim w=100u l=50u
+XCA2b      ta      ba      cap_cmim w=100u l=50u
+XCA3a      ta      ba      cap_cmim w=100u l=50u
+XCA3b      ta      ba      cap_cmim w=100u l=50u
+XCA4a      ta      ba      cap_cmim w=100u l=50u
+XCA4b      ta      ba      cap_cmim w=100u l=50u
 
-* Wire estimate, plate routing and MIM bottom plate to substrate
-CWAT       ta      VSS     50f
-CWAB       ba      VSS     250f
+* Plate wiring and MIM bottom plate to substrate, as extracted from the
+* drawn stage. The converter runs the schematic until it runs the drawn
+* stage itself, so these stay here and keep the schematic out of LVS.
+CWAT       ta      VSS     95f
+CWAB       ba      VSS     430f
 
 * ---- Unit B ----
 
@@ -146,14 +153,25 @@ XS3Bn       tb      g3nb    VOUT    VSS  sg13_hv_nmos w=60u    l=0.45u ng=6  as=
 XS3Bp       tb      g3pb    VOUT    VIN  sg13_hv_pmos w=8u     l=0.4u  ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 XS4B        bb      g4b     VSS     VSS  sg13_hv_nmos w=90u    l=0.45u ng=10 as=19.8p  ad=17.1p  ps=112.4u pd=93.8u
 
-* Flying capacitor, four 15 pF cells for a common-centroid array
-XCB1       tb      bb      cap_cmim w=100u l=100u
-XCB2       tb      bb      cap_cmim w=100u l=100u
-XCB3       tb      bb      cap_cmim w=100u l=100u
-XCB4       tb      bb      cap_cmim w=100u l=100u
+* Flying capacitor, four 15 pF cells for a common-centroid array. Each
+* cell is two 100u x 50u plates, since one MIM may not exceed 5625 um2.
+XCB1a      tb      bb      cap_cmim w=100u l=50u
+XCB1b      tb      bb      cap_cmim w=100u l=50u
+XCB2a      tb      bb      cap_cmim w=100u l=50u
+XCB2b      tb      bb      cap_cmim w=100u l=50u
+XCB3a      tb      bb      cap_cmim w=100u l=50u
+XCB3b      tb      bb      cap_cmim w=100u l=50u
+XCB4a      tb      bb      cap_cmim w=100u l=50u
+XCB4b      tb      bb      cap_cmim w=100u l=50u
 
-* Wire estimate, plate routing and MIM bottom plate to substrate
-CWBT       tb      VSS     50f
-CWBB       bb      VSS     250f
+* Plate wiring and MIM bottom plate to substrate, as extracted from the
+* drawn stage. The converter runs the schematic until it runs the drawn
+* stage itself, so these stay here and keep the schematic out of LVS.
+CWBT       tb      VSS     105f
+CWBB       bb      VSS     440f
+
+* Coupling of the two interleaved banks, as extracted
+CWTT       ta      tb      135f
+CWBX       ba      bb      250f
 
 .ends power
