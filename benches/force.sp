@@ -15,12 +15,18 @@ IL      vout     0        {iload}
 .ic v(vout)=1.2 v(xdut.xphasegen.phi)=0
 .ic v(xdut.xpower.ta)=1.2 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.2
 .save v(vout)
-.tran 1n 1.7u 0 5n
+.tran 1n 1u 0 5n
 
 * VOUT rises from 1.2 V towards its forced level (1.23 to 1.29 V over the
 * corners in the run of 40308f6) with a time constant near 0.75 us (5 nF
-* behind about 150 ohm), so the lowest point of the window lies near its
-* start. Half a microsecond holds twenty fires, ten of each unit.
-.meas tran vout_min  min v(vout) from=1.2u to=1.7u
-.meas tran vout_mean avg v(vout) from=1.2u to=1.7u
+* behind about 150 ohm). Every level lies above the starting point, so the
+* lowest point of a window that opens before the output has settled sits
+* below the settled one, and the figure errs low. Half a microsecond holds
+* twenty fires, ten of each unit.
+.meas tran vout_min  min v(vout) from=0.5u to=1u
+.meas tran vout_mean avg v(vout) from=0.5u to=1u
+
+* With no load at 3.6 V the output climbs to the overvoltage guard, which
+* then holds FIRE_HV low over FORCE.
+.meas tran vout_max  max v(vout)
 .end
