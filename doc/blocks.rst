@@ -12,7 +12,10 @@ Cuyama-Split block results
 Every block bench was run once at tt by ``make blocks CORNER=tt`` on the
 schematics (junction areas and estimated wire loads, no layout). The output
 capacitor's two benches were run again with ``signoff sim`` after it was
-rebuilt from repeated cells (commit 40308f6). The table
+rebuilt from repeated cells (commit 40308f6). pwr_charge, pg_dead and
+fire_timing were run again with ``signoff sim`` after the phase generator's
+toggle stage was rebuilt from two clock-steered latches (commit 66c8f03, with
+the power stage's schematic of 45dad31). The table
 gives each figure against the block budget of the plan. These benches are not
 rows of the specification, so sign-off does not judge them.
 
@@ -38,12 +41,12 @@ rows of the specification, so sign-off does not judge them.
    * - pwr_charge
      - VIN charge a fire of phase generator and drivers at 3.6 V, charge
        delivered a fire
-     - 4.37 pC, 126.1 pC
+     - 4.15 pC, 126.1 pC
      - 6 pC or less
      - yes
    * - pg_dead
      - Dead time, FIRE_HV sample after the CLK edge
-     - 1.70 to 1.80 ns, 0.95 ns
+     - 1.70 to 1.80 ns, -0.14 ns
      - 1 to 3 ns, 4 ns or less
      - yes
    * - divstep
@@ -87,7 +90,7 @@ rows of the specification, so sign-off does not judge them.
      - Earliest and latest FIRE_HV change after a CLK edge, toggles against
        the decision over 32 edges
      - 7.19 ns, 9.52 ns, 0 errors
-     - after the 0.95 ns sample plus 2 ns, settled by 25 ns
+     - after the -0.14 ns sample plus 2 ns, settled by 25 ns
      - yes
 
 2 Other corners
@@ -97,7 +100,8 @@ The corners below were run while the blocks were designed, one bench at one
 corner with ``signoff sim``, on the netlists that are committed. The output
 capacitor's figures come from its netlist of repeated cells (commit 40308f6),
 and the others from the netlists before it, which that commit does not
-change. They are the
+change. The pg_dead and fire_timing rows come from the runs of 66c8f03
+named above. They are the
 only runs away from tt so far. The slow and fast crossings of the
 specification's ranges are not all run yet.
 
@@ -120,8 +124,13 @@ specification's ranges are not all run yet.
    * - pg_dead
      - ss_cold, ss_hot, ff_hot, ff_cold
      - dead time 1.64 to 1.76, 2.51 to 2.67, 1.83 to 1.92, 1.17 to 1.24 ns;
-       sample 0.89, 1.39, 1.05, 0.70 ns
+       sample -0.14, -0.08, -0.14, -0.08 ns
      - met
+   * - fire_timing
+     - ss_cold, ss_hot, ff_hot, ff_cold
+     - FIRE_HV earliest and latest change 8.72 and 11.09, 9.44 and 12.52,
+       6.42 and 8.80, 5.50 and 7.39 ns after the edge; 0 errors in 32 edges
+     - met, 5.6 ns of hold at ff_cold
    * - divstep
      - ss_cold, ff_hot
      - 20.84 mV and 20.79 mV at 2 ns, drift -0.58 mV and -0.34 mV

@@ -39,6 +39,54 @@ kept when the fix lands, so the same slip is not made twice.
    * - FIRE_HV sampled 0.02 ns after the clock edge.
      - The edge pulse followed the clock input with no delay.
      - A long-channel pair in the clock input moves the sample to about 1 ns.
+   * - Every clock edge, skip or fire, ran the phase generator's delay chain
+       and edge pulse: about 78 of the 213 accepted time points of a skip
+       edge at tt, and VIN charge on every edge. At tt, 3.0 V and 1 mA the
+       efficiency read 64.8 % against 70.4 % at ss_hot.
+     - The toggle stage sampled FIRE_HV on a pulse made from the clock and a
+       delayed copy, so seven long-channel inverters and the pulse gate
+       switched at every edge.
+     - Two latches sample the next state at the rising and the falling edge,
+       and the clock steers one of them to phi, so a skip edge switches only
+       the clock buffer and transmission-gate gates (commit 66c8f03). The
+       sample now falls at the edge (-0.14 ns in pg_dead at tt), which the
+       1 ns delay of the row above no longer needs, because FIRE_HV moves no
+       sooner than 5.50 ns after an edge (fire_timing at ff_cold, 0 errors
+       at every corner). On 0.41 us of the iq deck at tt a skip edge took
+       167 accepted time points against 213, and the run 13,904 iterations
+       against 18,147. conv at tt: 1.2003 V, 21.25 mV and 67.32 % at 3.3 V
+       and 1 mA (1.2001 V, 21.28 mV, 66.26 % before), 71.41 % at 3.0 V and
+       1 mA, and 53.32 % at 3.6 V and 0.1 mA (46.20 % before). Single
+       ``signoff sim`` runs at tt outside CI against the CI run of 0b2dbda.
+
+   * - The kit's DRC refused the 100u x 100u flying-capacitor cells (MIM.g,
+       one MIM at most 5625 um2).
+     - The schematic's cell was one plate of 10,000 um2.
+     - Each 15 pF cell is two 100u x 50u plates, in the schematic and the
+       layout alike.
+   * - Two different transistors of the drawn stage came out as one cell,
+       drawn into each other.
+     - Magic's device generator names a cell by a short hash of its
+       parameters, and two parameter sets gave the same name.
+     - The layout script renames every generated cell, and generates all of
+       them before the top cell is opened. The MIM generator also clips w
+       and l to 30 um unless its wmax and lmax are given.
+   * - The first drawn stage, simulated extracted in conv at tt, 3.3 V and
+       1 mA, read 25.05 % efficiency, 1449 uA from VIN and five fires a
+       burst, against 67.32 % and one fire on the schematic (``signoff sim``
+       on the tree after 66c8f03 with the power cell's layout set, outside
+       CI).
+     - Not traced in full; the dead time of the extracted stage was not
+       measured. Its 92 devices sit in one row 645 um long, and the
+       extraction puts 30 to 85 fF of wiring on driver and delay nets
+       (p1bd 79 fF, p2bd 83 fF, p1m 35 fF) whose delay stages were sized for
+       a few fF, so the make-before-break order is likely lost. The
+       extraction also splits every multi-finger switch into its fingers
+       (162 transistors against 84), which costs run time.
+     - Open. The converter's benches keep the schematic, whose plate wire
+       estimates now come from this extraction (ta 95 fF, ba 430 fF to VSS,
+       135 and 250 fF between the banks). The drawn stage needs its delay
+       stages beside the drivers they feed, or sized for the wire.
 
 2 Comparator and divider
 ========================
@@ -186,10 +234,13 @@ kept when the fix lands, so the same slip is not made twice.
        internal voltages beyond its vmax of 9.9e9 V. With Sparse 1.3 (sample
        14) the log shows the NaN alone. Each retry at an eighth of the step
        fails the same way down to 1e-21 s, which is why the named node
-       (``clk`` or ``vout``) is only the first in node order. The OSDI
-       devices read their voltages from the last Newton iterate, so a retry
-       seems to start from the NaN and not from the last accepted point;
-       this reading of ngspice's OSDI load code was not tested. The event is
+       (``clk`` or ``vout``) is only the first in node order. ngspice's OSDI
+       load routine hands every OSDI device the last Newton iterate as its
+       operating point in every mode, also on the first iteration of a
+       retry, where ngspice's built-in devices start from the predicted
+       state. A retry therefore starts from the NaN and not from the last
+       accepted point. This was read in ngspice's published source of that
+       routine and not tested with a changed build. The event is
        rare and moves with any change: of the same 40 offset samples at tt
        on the deck of d6c93b7, 2 stop with Sparse 1.3, 3 with KLU and 2 with
        KLU and rshunt=1e12, each a different set, and 2 with the
@@ -205,7 +256,16 @@ kept when the fix lands, so the same slip is not made twice.
        microsecond) but stopped within 0.3 to 0.9 us at tt, ss_hot and
        ff_cold.
      - The same stop, now at the end of the CLKP pulse, where the delay
-       inverter of the pulse gate (``dly``, ``dlyb``) switches. abstol
+       inverter of the pulse gate (``dly``, ``dlyb``) switches, or in the
+       up-shifter. On the conv deck of 45dad31 at tt, 3.3 V, 1 mA the run
+       stopped at 343.187 ns in two repeats, one of them saving every node.
+       Its last accepted step was 245 ps long, taken while the up-shifter's
+       long-channel stages (``fd4``, ``fd5``) switched, and the next step
+       had to carry the fast stage after them (``fired``) and the flip of
+       the hv latch (``ln``, ``lp``). A long step into a regenerative flip
+       gives the diverging Newton step, and the retry cannot recover (row
+       above). With ngspice's cshunt of 2 fF as well it stopped at 271 ns,
+       and at ss_hot at 42 ns. abstol
        1e-10, ngspice's cshunt of 1 fF on every net, a 1 ns step cap and
        trapezoidal integration each moved the stop but did not remove it in
        every run tried.
