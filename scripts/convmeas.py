@@ -11,6 +11,9 @@ output energy and VOUT. A fire toggles P1, so every crossing of P1 through
 half of VIN is one fire. The window runs from one fire to a later one, so a
 partial interval never biases the averages. Below a light-load current the
 window holds an even number of intervals, because the two units alternate.
+For each burst in the window it also gives VOUT at the comparator's sample
+after the burst and at the burst's peak, and the share of the burst's lift
+already landed at that sample.
 """
 
 import argparse
@@ -89,6 +92,49 @@ def bursts(times, half_period):
     return lengths
 
 
+def landing(table, times, half_period, first_edge):
+    """Mean VOUT before each burst, at the comparator's sample after its last fire, and at its peak.
+
+    A fire follows the clock edge that decided it, so each fire belongs to the
+    last edge before it. The comparator samples at the next edge. The peak
+    within four half periods of the last fire's edge, or up to the next burst,
+    stands for the settled level.
+    """
+    runs = []
+    for when in times:
+        if runs and when - runs[-1][-1] < 1.5 * half_period:
+            runs[-1].append(when)
+        else:
+            runs.append([when])
+    edges = [(first_edge + ((run[0] - first_edge) // half_period) * half_period,
+              first_edge + ((run[-1] - first_edge) // half_period) * half_period) for run in runs]
+    end = table["time"][-1]
+    before, sampled, settled = [], [], []
+    for k, (first, last) in enumerate(edges):
+        stop = last + 4 * half_period
+        if k + 1 < len(edges):
+            stop = min(stop, edges[k + 1][0])
+        if last + 2 * half_period > min(stop, end):
+            continue
+        lo = bisect.bisect_left(table["time"], last)
+        hi = bisect.bisect_right(table["time"], stop)
+        peak = max(table["vout"][lo:hi] + [value_at(table, "vout", stop)])
+        start = value_at(table, "vout", first)
+        if peak <= start:
+            raise MeasureError(f"burst at {runs[k][0] * 1e6:.4f} us does not lift VOUT")
+        before.append(start)
+        sampled.append(value_at(table, "vout", last + half_period))
+        settled.append(peak)
+    if not before:
+        raise MeasureError("no whole burst for the landed fraction")
+    landed = [(s - b) / (p - b) for b, s, p in zip(before, sampled, settled)]
+    return {
+        "vout_sampled": sum(sampled) / len(sampled),
+        "vout_settled": sum(settled) / len(settled),
+        "landed_pct": 100.0 * sum(landed) / len(landed),
+    }
+
+
 def load_current(table):
     """Mean load current of the whole record, from output energy over integrated VOUT."""
     area = table["aout"][-1] - table["aout"][0]
@@ -97,7 +143,8 @@ def load_current(table):
     return (table["eout"][-1] - table["eout"][0]) / area
 
 
-def measure(table, start, minimum_intervals, half_period, light_load=0.0, light_intervals=None):
+def measure(table, start, minimum_intervals, half_period, light_load=0.0, light_intervals=None,
+            first_edge=None):
     times = [t for t in fire_times(table) if t >= start]
     if len(times) < 2:
         raise MeasureError(f"{len(times)} fire(s) after {start * 1e6:.3f} us, no whole interval")
@@ -118,7 +165,7 @@ def measure(table, start, minimum_intervals, half_period, light_load=0.0, light_
     lo = bisect.bisect_left(table["time"], first)
     hi = bisect.bisect_right(table["time"], last)
     window = table["vout"][lo:hi] + [value_at(table, "vout", first), value_at(table, "vout", last)]
-    return {
+    figures = {
         "vout_mean": (value_at(table, "aout", last) - value_at(table, "aout", first)) / span,
         "ripple_mv": (max(window) - min(window)) * 1e3,
         "eff_pct": 100.0 * energy_out / energy_in,
@@ -127,6 +174,9 @@ def measure(table, start, minimum_intervals, half_period, light_load=0.0, light_
         "window_us": span * 1e6,
         "fires_per_burst": max(bursts(times, half_period)),
     }
+    if first_edge is not None:
+        figures.update(landing(table, times, half_period, first_edge))
+    return figures
 
 
 def main(argv=None):
@@ -139,11 +189,13 @@ def main(argv=None):
                         help="load current below which --light-intervals applies, A")
     parser.add_argument("--light-intervals", type=int, default=None,
                         help="fewest fire intervals at light load, counted even")
+    parser.add_argument("--first-edge", type=float, default=10.5e-9,
+                        help="middle of the first clock edge, s")
     parser.add_argument("--only", default="", help="comma-separated figures to print")
     args = parser.parse_args(argv)
     try:
         figures = measure(read_table(args.table), args.start, args.intervals, args.half_period,
-                          args.light_load, args.light_intervals)
+                          args.light_load, args.light_intervals, args.first_edge)
     except MeasureError as error:
         print(f"convmeas: {error}", file=sys.stderr)
         return 1

@@ -200,3 +200,41 @@ def test_main_prints_named_figures(tmp_path, capsys):
     assert lines[0].startswith("eff_pct = ")
     assert lines[1] == "fire_intervals = 11"
     assert not math.isnan(float(lines[0].split("=")[1]))
+
+
+def landing_train(path, edges, delay=3e-9, tau=8e-9, packet=100e-12, step=0.25e-9, end=None):
+    """Single-fire bursts whose charge lands on VOUT with time constant tau, no load."""
+    cout = 5e-9
+    end = end or edges[-1] + 4 * HALF
+    rows = []
+    time = 0.0
+    while time <= end:
+        fired = [e + delay for e in edges if e + delay <= time]
+        vout = 1.2 + sum(packet / cout * (1 - math.exp(-(time - t) / tau)) for t in fired)
+        phase = 3.3 * (len(fired) % 2)
+        rows.append((time, 3.3, vout, phase, time * 1e-3, time * 3.3e-3, time * 1.2e-3, time * 1.2))
+        time += step
+    with open(path, "w") as handle:
+        handle.write(" ".join(convmeas.COLUMNS) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("tau", [8e-9, 20e-9])
+def test_landed_fraction_known(tmp_path, tau):
+    path = tmp_path / "conv.dat"
+    edges = [10.5e-9 + k * 8 * HALF for k in range(12)]
+    landing_train(path, edges, tau=tau)
+    figures = convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF, first_edge=10.5e-9)
+    expected = 100.0 * (1 - math.exp(-(HALF - 3e-9) / tau))
+    assert figures["landed_pct"] == pytest.approx(expected, abs=1.0)
+    assert figures["vout_settled"] > figures["vout_sampled"]
+
+
+def test_landed_fraction_needs_a_whole_burst(tmp_path):
+    path = tmp_path / "conv.dat"
+    edges = [10.5e-9 + k * 8 * HALF for k in range(3)]
+    landing_train(path, edges, end=edges[-1] + 10e-9)
+    table = convmeas.read_table(path)
+    with pytest.raises(convmeas.MeasureError):
+        convmeas.landing(table, [edges[-1] + 3e-9], HALF, 10.5e-9)
