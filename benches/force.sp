@@ -15,7 +15,9 @@ IL      vout     0        {iload}
 .ic v(vout)=1.2 v(xdut.xphasegen.phi)=0
 .ic v(xdut.xpower.ta)=1.2 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.2
 .save v(vout)
-.tran 1n 1u 0 5n
+* Steps are capped at 1 ns. With 5 ns steps between clock edges some runs
+* stopped at the start of a clock ramp (design failures, section 5).
+.tran 1n 1u 0 1n
 
 * VOUT rises from 1.2 V towards its forced level (1.23 to 1.29 V over the
 * corners in the run of 40308f6) with a time constant near 0.75 us (5 nF

@@ -20,7 +20,9 @@ RLEAK   vload    0        1G
 .ic v(vout)=1.195 v(xdut.xphasegen.phi)=0
 .ic v(xdut.xpower.ta)=1.195 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.195
 .save v(vin) v(vout) v(xdut.p1) i(vamin) i(vilm)
-.tran 1n 8u 0 5n
+* Steps are capped at 1 ns. With 5 ns steps between clock edges some runs
+* stopped at the start of a clock ramp (design failures, section 5).
+.tran 1n 8u 0 1n
 
 .control
 set wr_singlescale

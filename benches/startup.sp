@@ -14,7 +14,9 @@ RLOAD   vout     0        1.2k
 * VIN ramps up over 1 us. The four corners that finished the 3.5 us run of
 * 40308f6 reached 1.14 V by 1.6 us and peaked at 1.227 to 1.241 V, the same
 * peaks as the 2.5 us runs of 0b2dbda, which leaves them in view.
-.tran 1n 2.5u 0 5n
+* Steps are capped at 1 ns. With 5 ns steps between clock edges some runs
+* stopped at the start of a clock ramp (design failures, section 5).
+.tran 1n 2.5u 0 1n
 
 * Measured in the control block, where the results are vectors.
 .control

@@ -15,7 +15,9 @@ IL      vout     0        pwl(0 1m 0.8u 1m 0.81u 0.1m 2.8u 0.1m 2.81u 1m 4.5u 1m
 .ic v(vout)=1.2 v(xdut.xphasegen.phi)=0
 .ic v(xdut.xpower.ta)=1.2 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.2
 .save v(vout)
-.tran 1n 4.5u 0 5n
+* Steps are capped at 1 ns. With 5 ns steps between clock edges some runs
+* stopped at the start of a clock ramp (design failures, section 5).
+.tran 1n 4.5u 0 1n
 
 * Measured in the control block, where the results are vectors. Both
 * extremes are printed as vout_ext, and each is held to the window.
