@@ -12,7 +12,8 @@ SIM     := signoff sim $(CONFIG)
 
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
-                 sup_release lvlsh_pulse ov_guard cout_leak cout_packet fire_timing
+                 sup_release lvlsh_pulse ov_guard cout_leak cout_packet fire_timing \
+                 brownout
 
 .PHONY: all ctrl ctrl-update typ corners mc blocks test unit signoff pending \
         layout layout-plot model flow datasheet $(BLOCK_BENCHES) clean
