@@ -271,6 +271,15 @@ kept when the fix lands, so the same slip is not made twice.
        every run tried.
      - Not kept. reltol stays 1e-4. These were ngspice runs of the conv deck
        that ``signoff sim`` writes, with the options changed, outside CI.
+   * - After the toggle stage was rebuilt, conv at tt, 3.0 V and 0.1 mA
+       stopped at 1.21 us, the start of a rising clock ramp, which it had
+       passed before (``signoff sim`` on 66c8f03, outside CI).
+     - The stop of the row above. It came after a run of 5 ns steps between
+       edges, as in the stops that the review of the first cut read.
+     - The converter benches cap the step at 1 ns (commit 7d49472). The same
+       deck ran past 1.5 us with the cap. Over 0.8 us of conv at tt, 3.3 V
+       and 1 mA the cap cost 42,758 iterations against 42,116. One run is no
+       proof of a mend; the CI run counts the stops.
    * - The whole sign-off run of 40308f6 took 298 CPU minutes against 200,
        and single runs up to about 21 minutes against 10.
      - About 200 accepted and 80 rejected time points a clock edge at
