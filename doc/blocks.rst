@@ -92,6 +92,12 @@ rows of the specification, so sign-off does not judge them.
      - 7.19 ns, 9.52 ns, 0 errors
      - after the -0.14 ns sample plus 2 ns, settled by 25 ns
      - yes
+   * - brownout
+     - Lowest VOUT under a 35 mA, 100 ns pull at 0.1 mA, reset, recovery to
+       1.14 V after the pull, peak and final level
+     - 0.529 V, RSTN low at 0.597 us, 0.43 us, 1.240 V, 1.209 V
+     - recovers, peak within 1.32 V
+     - yes
 
 2 Other corners
 ===============
@@ -101,7 +107,8 @@ corner with ``signoff sim``, on the netlists that are committed. The output
 capacitor's figures come from its netlist of repeated cells (commit 40308f6),
 and the others from the netlists before it, which that commit does not
 change. The pg_dead and fire_timing rows come from the runs of 66c8f03
-named above. They are the
+named above, and the brownout rows from ``signoff sim`` at tt and ss_cold on
+77fa164, with the deck of 70aeea6 before its step was capped at 1 ns. They are the
 only runs away from tt so far. The slow and fast crossings of the
 specification's ranges are not all run yet.
 
@@ -131,6 +138,11 @@ specification's ranges are not all run yet.
      - FIRE_HV earliest and latest change 8.72 and 11.09, 9.44 and 12.52,
        6.42 and 8.80, 5.50 and 7.39 ns after the edge; 0 errors in 32 edges
      - met, 5.6 ns of hold at ff_cold
+   * - brownout
+     - ss_cold
+     - VOUT pulled to 0.252 V, RSTN low at 0.679 us, back at 1.14 V 0.62 us
+       after the pull, peak 1.223 V, final 1.207 V
+     - recovers
    * - divstep
      - ss_cold, ff_hot
      - 20.84 mV and 20.79 mV at 2 ns, drift -0.58 mV and -0.34 mV
