@@ -49,8 +49,11 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
      - The supervisor presets the up-shifter latch to fire. V_on is 0.85 to
        1.05 V with hysteresis, and the shifter switches from V_on at ss_cold.
      - Block bench ``sup_release`` at tt and ss_cold with the latch preset to
-       skip. Row startup_time at ss_cold. The brown-out recovery case (VOUT
-       pulled to 0.5 V during a skip run) is not built yet.
+       skip. Row startup_time at ss_cold. Block bench ``brownout`` (35 mA for
+       100 ns during a skip run at 0.1 mA): VOUT pulled to 0.529 V at tt and
+       0.252 V at ss_cold recovers to 1.14 V 0.43 and 0.62 us after the pull
+       (``signoff sim`` on 77fa164, outside CI; figures in the block
+       results).
    * - DR4
      - One decision a period moves 4 C (VIN - 2 VOUT), 51.5 mV on 6 nF, so a
        part with more than 6.5 mV of positive offset crosses 1.26 V.
@@ -96,8 +99,10 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
      - minor
      - The controller counts a fire in flight as landed, and the model takes
        the landed fraction from the block run.
-     - ``conv`` prints the fires per burst at every corner. The sampled and
-       settled VOUT print and model_err are not built yet.
+     - ``conv`` prints the fires per burst, and VOUT at the comparator's
+       sample after each burst and at its peak with the share landed
+       (vout_sampled, vout_settled, landed_pct), at every corner of the CI
+       run. model_err is not built yet.
    * - DR10
      - FORCE fired with no bound, and VOUT settled near 1.79 V at ff_hot,
        3.6 V, 0.1 mA, above the 1.5 V rating of the thin-oxide devices.
