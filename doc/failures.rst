@@ -76,17 +76,22 @@ kept when the fix lands, so the same slip is not made twice.
        burst, against 67.32 % and one fire on the schematic (``signoff sim``
        on the tree after 66c8f03 with the power cell's layout set, outside
        CI).
-     - Not traced in full; the dead time of the extracted stage was not
-       measured. Its 92 devices sit in one row 645 um long, and the
-       extraction puts 30 to 85 fF of wiring on driver and delay nets
+     - Not traced in full. Its 92 devices sat in one row 645 um long, and
+       the extraction put 30 to 85 fF of wiring on driver and delay nets
        (p1bd 79 fF, p2bd 83 fF, p1m 35 fF) whose delay stages were sized for
-       a few fF, so the make-before-break order is likely lost. The
-       extraction also splits every multi-finger switch into its fingers
-       (162 transistors against 84), which costs run time.
-     - Open. The converter's benches keep the schematic, whose plate wire
-       estimates now come from this extraction (ta 95 fF, ba 430 fF to VSS,
-       135 and 250 fF between the banks). The drawn stage needs its delay
-       stages beside the drivers they feed, or sized for the wire.
+       a few fF. The plate bench, run on the extraction with S3's current
+       summed over its extracted fingers, found no S1 and S3 overlap and the
+       same lowest plate as the schematic on this layout, so the loss lies
+       elsewhere and is not found. The extraction also splits every
+       multi-finger switch into its fingers (162 transistors against 84).
+     - Each delay stage now sits among the driver inputs it feeds, devices
+       are aligned to the routing channel and tracks are packed: delay nets
+       6.5 to 15 fF, 2479 fF of wiring in all against 3376 fF, 577 x 286 um.
+       conv at tt, 3.3 V and 1 mA on this extraction read 1.1997 V, 21.6 mV,
+       65.8 % and one fire a burst in 352 s (``signoff sim`` on a copy of the
+       configuration with the power cell's layout, tree of 77fa164 and
+       later, outside CI). The converter's benches now run the extraction,
+       and the schematic carries no wire estimates.
 
 2 Comparator and divider
 ========================

@@ -4,6 +4,9 @@
 
 .subckt power VIN VOUT VSS P1 P1B P2 P2B
 
+* The stage is drawn (layout/power.tcl), and the converter's benches run its
+* extraction, so this netlist carries no wire estimates.
+
 * ---- Make-before-break delay ----
 
 * Bottom-plate switches (S2, S4) close on P and open on its delayed copy,
@@ -97,12 +100,6 @@ XCA3b      ta      ba      cap_cmim w=100u l=50u
 XCA4a      ta      ba      cap_cmim w=100u l=50u
 XCA4b      ta      ba      cap_cmim w=100u l=50u
 
-* Plate wiring and MIM bottom plate to substrate, as extracted from the
-* drawn stage. The converter runs the schematic until it runs the drawn
-* stage itself, so these stay here and keep the schematic out of LVS.
-CWAT       ta      VSS     95f
-CWAB       ba      VSS     430f
-
 * ---- Unit B ----
 
 * S1 gate
@@ -163,15 +160,5 @@ XCB3a      tb      bb      cap_cmim w=100u l=50u
 XCB3b      tb      bb      cap_cmim w=100u l=50u
 XCB4a      tb      bb      cap_cmim w=100u l=50u
 XCB4b      tb      bb      cap_cmim w=100u l=50u
-
-* Plate wiring and MIM bottom plate to substrate, as extracted from the
-* drawn stage. The converter runs the schematic until it runs the drawn
-* stage itself, so these stay here and keep the schematic out of LVS.
-CWBT       tb      VSS     105f
-CWBB       bb      VSS     440f
-
-* Coupling of the two interleaved banks, as extracted
-CWTT       ta      tb      135f
-CWBX       ba      bb      250f
 
 .ends power

@@ -90,8 +90,28 @@ proc unitB {table} {
     return $result
 }
 
-# Switches first, next to the plate links, to keep their tracks short
-set devices [concat $switches [unitB $switches] $drivers [unitB $drivers] $delay]
+# Placement, left to right. Each delay stage sits among the driver inputs
+# it feeds, so the S2 drivers of one unit share a group with the S3 and S4
+# drivers of the other. No switch may sit under the array's link columns
+# (x from 440 to 500 um), because the link risers cross the plate tracks.
+set placement {
+    S1B FG1B2p FG1B2n FG1B1p FG1B1n FG1B0pa FG1B0na DP21p DP21n DP22n DP22p
+    FG1B0nb FG1B0pb S1A FG1A2p FG1A2n FG1A1n FG1A1p FG1A0pa FG1A0na DP11p
+    DP11n DP12n DP12p FG1A0nb FG1A0pb S4A S3An FG3NA2p FG3NA2n S3Ap FG3NA1p
+    FG3NA1n FG4A2p FG4A2n FG4A1n FG4A1p FG4A0pa FG4A0na FG3NA0na FG3NA0pa
+    FG4A0nb FG4A0pb FG3NA0nb FG3NA0pb DP2B2n DP2B2p DP2B1n DP2B1p FG2NB0nb
+    FG2NB0pb FG2NB0na FG2NB0pa FG2NB1p FG2NB1n S2Bp FG2NB2n FG2NB2p S2Bn S4B
+    S3Bn FG3NB2p FG3NB2n S3Bp FG3NB1n FG3NB1p FG4B2p FG4B2n FG4B1n FG4B1p
+    FG4B0pa FG4B0na FG3NB0na FG3NB0pa FG4B0nb FG4B0pb FG3NB0nb FG3NB0pb
+    DP1B2n DP1B2p DP1B1n DP1B1p FG2NA0nb FG2NA0pb FG2NA0na FG2NA0pa FG2NA1n
+    FG2NA1p S2Ap FG2NA2n FG2NA2p S2An
+}
+set table [dict create]
+foreach {name type w l nf even gate odd} [concat $switches [unitB $switches] $drivers [unitB $drivers] $delay] {
+    dict set table $name [list $name $type $w $l $nf $even $gate $odd]
+}
+set devices {}
+foreach name $placement { lappend devices {*}[dict get $table $name] }
 
 # ---- Drawing helpers ----
 
@@ -177,9 +197,7 @@ proc riser {net x y {width 0.3}} {
     dict lappend risers $net [list $x $y $width]
 }
 
-# The array's links come down left of the first device.
-set arrayX 130.0
-set cursor [expr {$arrayX + 2.0}]
+set cursor 0.0
 set top    0.0
 foreach {name type w l nf even gate odd} $devices {
     set cell  [dict get $cells $type/$w/$l/$nf]
@@ -191,7 +209,7 @@ foreach {name type w l nf even gate odd} $devices {
     set lane  [expr {double($w) / $nf >= 5 ? 1.5 : ($nf > 1 ? 0.6 : 0.3)}]
     set space [expr {1.1 + $lane}]
     set x [expr {$cursor - $rx1 + $space}]
-    set y [expr {-$ry1}]
+    set y [expr {-$ry2}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
     identify $name
@@ -264,16 +282,50 @@ foreach {name type w l nf even gate odd} $devices {
 
 # ---- Channel and array heights ----
 
-# Supply tracks lie between the plate tracks of A and B.
-set wide   {ta ba VIN VSS VOUT tb bb}
-set supply 2.0
-set nets  [concat $wide [lsort [lsearch -all -inline -not -regexp [dict keys $risers] {^(VIN|VSS|VOUT|ta|ba|tb|bb)$}]]]
-set floor [expr {$top + 2.0}]
-set drop  $floor
-foreach net $nets {
-    set drop [expr {$drop + ($net in $wide ? $supply + 1.0 : 0.8)}]
+# Narrow tracks share rows next to the devices. The phase inputs and the
+# delay-stage nets take the lowest rows, then the shortest nets, to keep
+# their risers short.
+set early {P1 P1B P2 P2B p1m p1d p1bm p1bd p2m p2d p2bm p2bd}
+set spans {}
+foreach net [dict keys $risers] {
+    set xs {}
+    foreach r [dict get $risers $net] { lappend xs [lindex $r 0] }
+    set x1 [expr {[::tcl::mathfunc::min {*}$xs] - 1.0}]
+    set x2 [expr {[::tcl::mathfunc::max {*}$xs] + 1.0}]
+    lappend spans [list $net $x1 $x2 [expr {$x2 - $x1}] [expr {$net in $early ? 0 : 1}]]
 }
-set drop [expr {$drop + 3.0}]
+
+# Wide tracks run the whole row above them. The plates and VSS go on top,
+# so a link riser from the array crosses no track but theirs.
+set wide   {VIN VOUT VSS ta ba tb bb}
+set supply 2.0
+set tracks [dict create]
+set rows   {}
+set trackY [expr {$top + 1.5}]
+foreach span [lsort -integer -index 4 [lsort -real -index 3 $spans]] {
+    lassign $span net x1 x2
+    if {$net in $wide} { continue }
+    set row 0
+    while {$row < [llength $rows]} {
+        set free 1
+        foreach used [lindex $rows $row] {
+            lassign $used u1 u2
+            if {$x1 < $u2 + 1.0 && $x2 > $u1 - 1.0} { set free 0; break }
+        }
+        if {$free} { break }
+        incr row
+    }
+    if {$row == [llength $rows]} { lappend rows {} }
+    lset rows $row [concat [lindex $rows $row] [list [list $x1 $x2]]]
+    set y [expr {$trackY + $row * 1.3}]
+    dict set tracks $net [list $y [expr {$y + 0.3}]]
+}
+set trackY [expr {$trackY + [llength $rows] * 1.3 + 0.2}]
+foreach net $wide {
+    dict set tracks $net [list $trackY [expr {$trackY + $supply}]]
+    set trackY [expr {$trackY + $supply + 1.0}]
+}
+set drop [expr {$trackY + 2.0}]
 
 # ---- Flying capacitor array ----
 
@@ -283,6 +335,7 @@ set drop [expr {$drop + 3.0}]
 # plates, TopMetal2 strips over them join the top plates.
 set pitchX 104.2
 set pitchY 106.2
+set arrayX 12.0
 set arrayY [expr {$drop + 20.0}]
 set order  {{A B B A} {B A A B}}
 
@@ -312,10 +365,10 @@ for {set r 0} {$r < 2} {incr r} {
         rect via4 [expr {$ux - 45}] [expr {$busY - $bus}] [expr {$ux + 45}] [expr {$busY + $bus}]
         rect via6 [expr {$ux - 45}] [expr {$stripY - $strip}] [expr {$ux + 45}] [expr {$stripY + $strip}]
     }
-    lappend links [list ba metal4 [expr {$uy - 30}] $bus   $coreX2]
-    lappend links [list bb metal4 [expr {$uy + 30}] $bus   $coreX2]
-    lappend links [list ta metal7 [expr {$uy - 25}] $strip $coreX2]
-    lappend links [list tb metal7 [expr {$uy + 25}] $strip $coreX2]
+    lappend links [list ba metal4 [expr {$uy - 30}] $bus   $coreX1]
+    lappend links [list bb metal4 [expr {$uy + 30}] $bus   $coreX1]
+    lappend links [list ta metal7 [expr {$uy - 25}] $strip $coreX1]
+    lappend links [list tb metal7 [expr {$uy + 25}] $strip $coreX1]
 }
 
 # ---- Dummy ring ----
@@ -356,18 +409,18 @@ foreach {layer inset} {metal5 0 metal6 0.8} {
 }
 set dummyY [expr {$coreY1 - $outer - 3.5}]
 rect via5 [expr {$coreX1 + 20}] [expr {$dummyY - 1}] [expr {$coreX1 + 60}] [expr {$dummyY + 1}]
-lappend links [list VSS metal5 $dummyY 1 [expr {$coreX1 - $outer + 1}]]
+lappend links [list VSS metal5 $dummyY 1 [expr {$coreX2 + $outer - 1}]]
 
 # ---- Links from the array down to the channel ----
 
-# Each strip or bus ends in its own column left of the array, steps down
+# Each strip or bus ends in its own column right of the array, steps down
 # to Metal3, and meets the channel on a Metal4 riser.
-set column [expr {$coreX1 - $outer - 6.0}]
+set column [expr {$coreX2 + $outer + 6.0}]
 foreach link $links {
-    lassign $link net layer ly half xend
+    lassign $link net layer ly half xfar
     set lx $column
-    set column [expr {$column - 6.0}]
-    rect $layer [expr {$lx - 1.2}] [expr {$ly - $half}] $xend [expr {$ly + $half}]
+    set column [expr {$column + 6.0}]
+    rect $layer $xfar [expr {$ly - $half}] [expr {$lx + 1.2}] [expr {$ly + $half}]
     switch $layer {
         metal7 {
             # TopVia1 is drawn smaller than the pad to leave 0.42 um of TopMetal1 around its cuts.
@@ -384,17 +437,14 @@ foreach link $links {
 
 # ---- Channel ----
 
-# One Metal3 track for each net, wide ones first from the bottom
-set ports  {VIN VOUT VSS P1 P1B P2 P2B}
-set trackY $floor
-foreach net $nets {
-    set width [expr {$net in $wide ? $supply : 0.3}]
+# One Metal3 track for each net
+set ports {VIN VOUT VSS P1 P1B P2 P2B}
+dict for {net track} $tracks {
+    lassign $track y1 y2
     set xs {}
     foreach r [dict get $risers $net] { lappend xs [lindex $r 0] }
     set x1 [expr {[::tcl::mathfunc::min {*}$xs] - 1.0}]
     set x2 [expr {[::tcl::mathfunc::max {*}$xs] + 1.0}]
-    set y1 $trackY
-    set y2 [expr {$trackY + $width}]
     rect metal3 $x1 $y1 $x2 $y2
     foreach r [dict get $risers $net] {
         lassign $r rx ry rw
@@ -409,7 +459,6 @@ foreach net $nets {
     box values [snap $x1]um [snap $y1]um [snap [expr {$x1 + 1.0}]]um [snap $y2]um
     label $net c metal3
     if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
-    set trackY [expr {$y2 + ($net in $wide ? 1.0 : 0.5)}]
 }
 
 # ---- Output ----
