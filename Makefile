@@ -16,7 +16,7 @@ BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
                  brownout
 
 .PHONY: all ctrl ctrl-update typ corners mc blocks test unit signoff pending \
-        layout layout-plot model flow datasheet $(BLOCK_BENCHES) clean
+        crossings layout layout-plot model flow datasheet $(BLOCK_BENCHES) clean
 
 all: ctrl
 
@@ -57,6 +57,20 @@ blocks:
 	    $(SIM) $$bench --corner $(CORNER) -j 1 --out build/blocks/$$bench.$(CORNER) \
 	        | grep -v '^Not a sign-off' ; \
 	done | tee build/blocks/$(CORNER).txt
+
+# ---- Crossings of the specification's ranges ----
+
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_fastrc ff_cold_slowrc
+
+# One corner a call: benches of the VOUT domain take no vdd, and signoff
+# refuses a sweep of it across corners for them.
+crossings: ctrl
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml $(filter-out pwr_charge brownout,$(BLOCK_BENCHES)) \
+	        --corner $$corner -j 3 --out build/crossings/$$corner \
+	        | grep -v '^Not a sign-off' ; \
+	done | tee build/crossings.txt
 
 # ---- Drawn power stage ----
 
