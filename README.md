@@ -36,8 +36,8 @@ The blocks are listed in the table below.
 
 | Block | File | Devices | Function |
 |---|---|---|---|
-| power | `ip/power.spice` | sg13_hv, cap_cmim | Two units of S1 to S4 with final drivers, 60 pF flying capacitor each |
-| phasegen | `ip/phasegen.spice` | sg13_hv | Double-edge toggle, break-before-make phases, pre-drivers |
+| power | `ip/power.spice`, drawn by `layout/power.tcl` | sg13_hv, cap_cmim | Two units of S1 to S4 with final drivers, 60 pF flying capacitor each |
+| phasegen | `ip/phasegen.spice` | sg13_hv | Double-edge toggle from two clock-steered latches, break-before-make phases, pre-drivers |
 | lvlsh | `ip/lvlsh.spice` | sg13_hv, sg13_lv, rhigh, cap_cmim | CLKP pulse, FIRE up-shifter, supervisor (V_on and overvoltage) |
 | cmp | `ip/cmp.spice` | sg13_lv, rhigh, cap_cmim | Preamplifier, StrongARM latch and SR latch |
 | divider | `ip/divider.spice` | rhigh, cap_cmim | Compensated 4/5 feedback divider |
@@ -111,8 +111,10 @@ The converter runs are made with these commands.
 | `make mc` | Comparator and divider offset, 40 fixed-seed mismatch samples at tt |
 | `make blocks CORNER=tt` | Every block bench at one corner, printed to `build/blocks/CORNER.txt` |
 | `make BENCH CORNER=ss_cold` | One block bench (`pwr_plates`, `divstep`, `sup_release`, ...) at one corner |
-| `make test` | The project's own tests, then `signoff run signoff/cuyama.toml` |
-| `make layout`, `make model`, `make flow`, `make datasheet` | Not built yet; each fails with a message |
+| `make crossings` | Block benches where the ranges cross (`signoff/crossings.toml`), outside CI |
+| `make layout` | The drawn power stage, `build/layout/power.gds`; `make layout-plot` redraws `doc/power_layout.png` |
+| `make test` | The project's own tests, the drawn stage's `signoff run signoff/power.toml`, then `signoff run signoff/cuyama.toml` |
+| `make model`, `make flow`, `make datasheet` | Not built yet; each fails with a message |
 
 CI (`.ci/run`) installs what it needs, checks the tools, calls `make test` and
 prints `signoff/pending`. Runs are cut to what their rows read: light-load conv
@@ -133,7 +135,8 @@ The project needs the tools below on the PATH, and the IHP SG13G2 kit under
 | Yosys (with read_slang) | Synthesis of the controller |
 | Icarus Verilog | The controller's decision-rule test |
 | Python 3 with pytest | Measurement code, netlist writer and their tests |
-| OpenROAD, Verilator, Magic, netgen, KLayout | Checked by CI for the flow and layout, which are not built yet |
+| Magic, netgen, KLayout | The drawn power stage, its DRC, LVS and extraction (through `signoff`) and its picture |
+| OpenROAD, Verilator | Checked by CI for the flow and the model, which are not built yet |
 
 ## 5 Status
 
