@@ -82,8 +82,12 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
      - The bottom-plate switch makes first and breaks last. Dead time is
        judged at each switch's own source.
      - Block bench ``pwr_plates`` at ff_cold and ff_hot (lowest bottom-plate
-       voltage, S1 and S3 overlap charge). The extracted rerun is not built
-       yet.
+       voltage, S1 and S3 overlap charge). Rerun on the extracted stage of
+       bf38d5b, with a copy of the deck whose S3 current sums the extracted
+       fingers (the committed deck names schematic instances): lowest plate
+       -0.133, -0.195, -0.210, -0.076 and -0.074 V at tt, ff_cold, ff_hot,
+       ss_hot and ss_cold, no S1 and S3 overlap (below 1e-5 pC), outside
+       CI.
    * - DR8
      - A fixed averaging window reads 47 to 62 % at ff_cold, 3.6 V, 1 mA for a
        true 58 %, and a 0.1 mA mean varies with the window start.
