@@ -1,50 +1,64 @@
-cmpofs: comparator and divider trip point on a slow VOUT ramp
+cmpofs: comparator and divider trip point by successive approximation
 * ---------------------------------------------------------------------------
 * cmpofs.sp   Output-referred comparator offset
 * ---------------------------------------------------------------------------
 
-* ---- Output ramp ----
-* VOUT rises 1.18 to 1.22 V over 1 us, 1 mV a strobe at the output. A part
-* whose trip lies outside the ramp gives no figure and fails the row. The
-* 1 mV step adds 0.29 mV rms of rounding to a spread of several mV, and
-* halves the run against 0.5 mV a strobe.
-* It supplies the divider, the comparator and the strobe driver.
-Vramp  vramp  0     pwl(0 1.18 0.1u 1.18 1.1u 1.22)
-Rout   vramp  vout  0.5
+* ---- Output level, set by the decisions ----
+* VOUT starts at 1.2 V and moves after each strobe by a step that halves every
+* time, up when the comparator found VFB below VREF and down otherwise. Eight
+* steps from 16 mV search 1.2 V +/- 32 mV and leave the trip point within
+* 0.125 mV of the last level. A part whose trip lies outside that range ends
+* at an edge of it and reads about +/- 32 mV.
+.param step0 = 16m
+Bset    vset   0     V = 1.2 + v(acc)
+Rout    vset   vout  0.5
 * Part of the output capacitor that sits on VOUT in the converter, so that
-* VOUT is not a sub-picosecond node behind 0.5 ohm. Some samples still stop
-* in ngspice with it.
-Cout   vout   0     100p
+* VOUT is not a sub-picosecond node behind 0.5 ohm.
+Cout    vout   0     100p
+
+* The level is the charge on 1 nF. Each step is a 3 ns current pulse whose
+* sign follows the flip-flop (q at VOUT for high, 0 for low).
+Bstep   0      acc   I = (2 * v(q) / v(vout) - 1) * v(step)
+Cacc    acc    0     1n
+Racc    acc    0     1G
+Vstep   step   0     pwl(0 0
++                        67n 0  67.5n {step0/3}    70n {step0/3}    70.5n 0
++                       117n 0 117.5n {step0/6}   120n {step0/6}   120.5n 0
++                       167n 0 167.5n {step0/12}  170n {step0/12}  170.5n 0
++                       217n 0 217.5n {step0/24}  220n {step0/24}  220.5n 0
++                       267n 0 267.5n {step0/48}  270n {step0/48}  270.5n 0
++                       317n 0 317.5n {step0/96}  320n {step0/96}  320.5n 0
++                       367n 0 367.5n {step0/192} 370n {step0/192} 370.5n 0
++                       417n 0 417.5n {step0/384} 420n {step0/384} 420.5n 0)
 
 * ---- Strobe ----
-* CLK pulse at each edge of 20 MHz, 4 ns wide, buffered in the VOUT domain
-Vclk   clksrc 0     pulse(0 1.2 10n 1n 1n 3n 25n)
-Rclk   clksrc clkin 50
-Cwin   clkin  0     10f
-Xinv1  clkb   clkin vout  0  sg13g2_inv_1
-Xinv2  clkp   clkb  vout  0  sg13g2_inv_1
-Cwclk  clkp   0     10f
+* CLK pulse every 50 ns, 4 ns wide, buffered in the VOUT domain. The first
+* strobe is not used. A step ends 40 ns before the next strobe, which leaves
+* the divider and the preamplifier settled.
+Vclk    clksrc 0     pulse(0 1.2 10n 1n 1n 3n 50n)
+Rclk    clksrc clkin 50
+Cwin    clkin  0     10f
+Xinv1   clkb   clkin vout  0  sg13g2_inv_1
+Xinv2   clkp   clkb  vout  0  sg13g2_inv_1
+Cwclk   clkp   0     10f
 
 * ---- Reference ----
-Vref   refsrc 0     0.96
-Rref   refsrc vref  10k
+Vref    refsrc 0     0.96
+Rref    refsrc vref  10k
 
 * ---- Divider, comparator and flip-flop load ----
-Xdiv   vout   vfb   0     divider
-Xcmp   vout   0     clkp  vfb  vref  dec  cmp
-Xff    q      qn    clkb  dec  vout  vout  0  sg13g2_dfrbp_1
-Cwdec  dec    0     3f
+* The flip-flop samples DEC at the fall of CLKP, as the controller does.
+Xdiv    vout   vfb   0     divider
+Xcmp    vout   0     clkp  vfb  vref  dec  cmp
+Xff     q      qn    clkb  dec  vout  vout  0  sg13g2_dfrbp_1
+Cwdec   dec    0     3f
 
-.tran 0.1n 1.15u 0 1n
-.save v(vramp) v(q)
+.ic v(acc)=0
+.tran 0.1n 430n 0 1n
+.save v(acc) v(q)
 
 * ---- Figures ----
-* The flip-flop samples DEC at the fall of CLKP, as the controller does, so
-* its first falling Q marks the first low decision. The ramp moves about
-* 0.2 mV between that strobe and the Q edge, which the figure keeps.
-.meas tran vout_trip find v(vramp) when v(q)=0.6 fall=1 td=0.1u
-* The trip lies between the last high strobe and the first low one, so half
-* a strobe step (0.5 mV) is taken off.
-.meas tran offset_mv param='(vout_trip-0.0005-1.2)*1000'
+.meas tran vout_trip find v(vset) at=430n
+.meas tran offset_mv param='(vout_trip-1.2)*1000'
 
 .end

@@ -276,6 +276,19 @@ kept when the fix lands, so the same slip is not made twice.
        every run tried.
      - Not kept. reltol stays 1e-4. These were ngspice runs of the conv deck
        that ``signoff sim`` writes, with the options changed, outside CI.
+   * - The offset bench took 40 strobes a sample on a 1 mV-a-strobe ramp,
+       and the ramp read each trip late by the lag of the divider and the
+       preamplifier.
+     - A ramp needs one strobe for each millivolt of range, and its slope
+       shows up as offset.
+     - The bench searches the trip by successive approximation: eight steps
+       from 16 mV, halving, one strobe every 50 ns, so the level has settled
+       at each strobe and the trip is known within 0.125 mV. On the 38 tt
+       samples that both finished with the comparator of 45dad31, the search
+       read 0.84 mV below the ramp on average (standard deviation 0.31 mV)
+       with the same spread (sigma 3.73 against 3.68 mV), at 5.6 s a sample
+       against 13 s (``signoff sim`` outside CI, against the CI run of
+       0b2dbda).
    * - After the toggle stage was rebuilt, conv at tt, 3.0 V and 0.1 mA
        stopped at 1.21 us, the start of a rising clock ramp, which it had
        passed before (``signoff sim`` on 66c8f03, outside CI).
