@@ -148,13 +148,18 @@ specification's ranges are not all run yet.
      - 20.84 mV and 20.79 mV at 2 ns, drift -0.58 mV and -0.34 mV
      - drift misses 0.5 mV at ss_cold by 0.08 mV
    * - cmp_supply
-     - ss_cold, ff_hot
-     - 2.86 uA and 5.70 uA, decision 1.74 and 1.50 ns
-     - misses 3 uA at ff_hot
+     - tt, ss_cold, ss_hot, ff_hot, ff_cold
+     - 3.16, 2.41, 3.04, 4.40, 3.43 uA; decision 1.39, 1.67, 2.15, 1.37,
+       0.92 ns (comparator of af64b2a)
+     - misses 3 uA at tt, ss_hot, ff_hot and ff_cold
    * - cmpofs
-     - tt, 40 samples
-     - mean 0.47 mV, sigma 3.75 mV, mean + 3 sigma 11.71 mV
-     - row met (15 mV), 0.2 mV over the 11.5 mV budget
+     - all five, 40 samples each
+     - sigma 2.84, 2.51, 3.19, 4.03, 2.55 mV at tt, ss_cold, ss_hot,
+       ff_hot, ff_cold; mean +/- 3 sigma within -12.13 and +12.08 mV at
+       ff_hot; every sample finished (comparator of af64b2a, offset bench
+       of c15d105)
+     - row met (15 mV) at every corner, 0.6 mV over the 11.5 mV budget at
+       ff_hot
    * - lvlsh_pulse
      - ss_cold, ff_hot
      - CLKP 5.67 and 5.78 ns, 3.62 and 3.75 ns; FIRE_HV settled 11.37 and
@@ -176,3 +181,62 @@ specification's ranges are not all run yet.
      - ss_cold, ss_hot, ff_hot, ff_cold
      - peak 2.48, 2.46, 2.33, 2.35 mV above the settled level
      - met (5 mV)
+
+3 Crossings
+===========
+
+``make crossings`` runs the block benches at corners where the
+specification's ranges cross (``signoff/crossings.toml``): slow devices at
+3.6 V and -40 C (ss_cold_3v6), fast devices at 3.0 V and 105 C (ff_hot_3v0),
+and each device corner against the other passives, slow devices hot with
+res bcs and cap wcs (ss_hot_fastrc) and fast devices cold with res wcs and
+cap bcs (ff_cold_slowrc). The figures below come from one such run of the
+benches, outside CI, on the tree of 77fa164: the power stage's schematic
+with its plate wire estimates, the two-latch toggle stage, and for divstep
+the comparator while it was being redesigned (divstep at tt on af64b2a gives
+20.85 mV and -0.46 mV). cmp_supply was not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Bench
+     - Figures at ss_cold_3v6, ff_hot_3v0, ss_hot_fastrc, ff_cold_slowrc
+     - Against the budget
+   * - pwr_ron
+     - worst switch 50.7, 56.7, 71.9, 28.4 ohm
+     - met (90 ohm)
+   * - pwr_plates
+     - lowest bottom plate -0.165, -0.090, -0.089, -0.195 V; no S1 and S3
+       overlap
+     - met (-0.3 V)
+   * - pg_dead
+     - dead time 1.29 to 1.36, 2.29 to 2.42, 2.51 to 2.67, 1.17 to 1.23 ns;
+       sample -0.11, -0.20, -0.08, -0.08 ns
+     - met
+   * - divstep
+     - 20.87, 20.79, 20.83, 20.86 mV at 2 ns; drift -0.56, -0.37, -0.33,
+       -0.56 mV
+     - drift misses 0.5 mV at the two cold crossings by 0.06 mV
+   * - sup_release
+     - V_on 0.978, 0.980, 0.981, 0.978 V up; hysteresis 23.9, 25.2, 25.6,
+       23.9 mV; release 41.3, 33.1, 37.7, 36.9 ns
+     - met, hysteresis short of about 30 mV as at the corners
+   * - lvlsh_pulse
+     - CLKP 5.67 to 5.79, 3.61 to 3.75, 4.73 to 4.84, 4.28 to 4.46 ns;
+       FIRE_HV settled 11.13, 9.46, 12.38, 8.32 ns; static 0.87, 1.92,
+       1.71, 0.92 uA
+     - met
+   * - ov_guard
+     - 1.447, 1.439, 1.441, 1.445 V
+     - met (1.38 to 1.48 V)
+   * - cout_leak
+     - 5.08, 5.63, 5.26, 5.45 nF, gate current below 1 pA
+     - met
+   * - cout_packet
+     - peak 2.48, 2.33, 2.22, 2.59 mV above the settled level
+     - met (5 mV)
+   * - fire_timing
+     - FIRE_HV earliest 8.66, 6.48, 8.91, 6.20 ns after the edge; 0 errors
+       in 32 edges
+     - met
