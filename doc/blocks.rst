@@ -52,14 +52,14 @@ rows of the specification, so sign-off does not judge them.
    * - divstep
      - VFB step 2 ns after a 26 mV VOUT step, drift 200 ns later, divider
        current at 1.26 V
-     - 20.83 mV, -0.48 mV, 0.84 uA
+     - 20.85 mV, -0.46 mV, 0.84 uA (af64b2a)
      - 20.8 mV, within 0.5 mV, 1.5 uA or less
      - yes
    * - cmp_supply
      - Comparator supply current at 40 MHz strobes, decision time at 1 mV
-     - 3.89 uA, 1.46 ns
+     - 3.16 uA, 1.39 ns (af64b2a)
      - 3 uA or less
-     - no, 0.89 uA over
+     - no, 0.16 uA over
    * - sup_release
      - V_on rising and falling, hysteresis, release delay
      - 0.979 V, 0.955 V, 24.4 mV, 37.8 ns
