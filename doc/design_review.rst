@@ -236,15 +236,23 @@ gives each finding with its state in the project now.
    * - FC4
      - Output-referred offset at ff_hot of 7.0 mV sigma.
      - breaks cmp_offset at ff_hot
-     - Not started.
-     - Row cmp_offset, listed in ``signoff/pending``.
+     - The preamplifier pair is 10u/2u in place of 20u/1u (same area, more
+       headroom at ff_hot), so its load drop and gain rise (4.23 against
+       3.86 at ff_hot), and a weaker StrongARM tail integrates at lower
+       overdrive. The thirty rhigh segments are three bent instances.
+     - Row cmp_offset at every corner: sigma 4.03 mV and -12.13 to +12.08 mV
+       at ff_hot, 2.84 mV at tt, every sample finished (``signoff sim`` on
+       c15d105, outside CI; the CI run is in the README). Still 0.6 mV over
+       the plan's 11.5 mV at ff_hot. The 200-sample run at tt is DR5.
    * - FC5
      - Comparator supply 3.9 uA at tt and 5.7 uA at ff_hot (3 uA), supervisor
        hysteresis 24 mV (30 mV), output capacitor under 5 nF at ss_hot,
        divider drift 0.58 mV at ss_cold (0.5 mV).
      - minor
      - Output capacitor now 4.99 nF at ss_hot, 5.08 nF at ss_cold and
-       5.35 nF at tt (``cout_leak``). The others are recorded and not mended.
+       5.35 nF at tt (``cout_leak``). Comparator supply now 3.16 uA at tt and
+       4.40 uA at ff_hot with the comparator of FC4, still over 3 uA.
+       Hysteresis and divider drift are recorded and not mended.
      - Block results.
    * - FC6
      - Every run warned that the standard-cell subcircuits were defined
