@@ -67,8 +67,10 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
      - risk to cmp_offset
      - 6 mV (3 sigma) for the comparator at VFB and 4 mV for the divider at
        the output, 11.5 mV in all.
-     - Row cmp_offset (40 samples, five corners). The 200-sample run at tt is
-       not built yet.
+     - Row cmp_offset (40 samples, five corners). 200 samples at tt
+       (``signoff sim ... cmpofs --corner tt --samples 200`` on c15d105,
+       outside CI): sigma 2.38 mV, mean +/- 3 sigma -7.14 to +7.11 mV,
+       every sample finished, against sigma 2.84 mV from the first 40.
    * - DR6
      - The gate-charge budget counted the switch gates only, which left the
        3.0 V efficiency at 63 to 64 %.
