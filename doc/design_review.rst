@@ -217,10 +217,13 @@ gives each finding with its state in the project now.
        trtol=20, reltol 1e-3 and trapezoidal integration each stopped a run
        that finishes at the reference settings, and chgtol=1e-13 stopped two
        ff_cold runs within 0.25 us; none is kept (see the design failures).
-     - Open. The run of 0b2dbda took 85.3 minutes in CI on 8 cores, 524
-       run-minutes, the longest run 26.6 minutes, on a machine that ran the
-       typ_vout deck about 2.5 times slower than the one that timed 40308f6.
-       Run-minutes by bench in the README; ``ci_time`` in
+     - Open. The phase generator's toggle stage no longer switches a delay
+       chain on skip edges (213 to 167 accepted time points a skip edge at
+       tt), and the offset bench finds each trip in eight strobes (70 to 16
+       run-minutes). The spec check of the CI run of 03e8447 took 75.0
+       minutes and 552 run-minutes, the longest run 21.5 minutes, with
+       eleven more converter runs than 0b2dbda and the extracted power
+       stage. Run-minutes by bench in the README; ``ci_time`` in
        ``signoff/pending``.
    * - FC3
      - Whole-converter runs and offset samples stop with "timestep too
@@ -232,9 +235,12 @@ gives each finding with its state in the project now.
        rshunt, merged resistor segments and the bench loads on the offset
        run each moved the stops without removing them. See the design
        failures.
-     - Open. In the run of 0b2dbda five converter runs at ff_cold and
-       ss_cold and 8 of 200 offset samples stop; the rows stand in
-       ``signoff/pending``.
+     - In the CI run of 03e8447 no run stopped: 21 conv, 11 startup, 5
+       step, 10 force and one iq run and all 200 offset samples finished,
+       with the converter benches' step capped at 1 ns and the offset bench
+       searching by successive approximation. The retry from the last
+       iterate stays in ngspice's OSDI interface, so a stop can still come
+       back with any change; see the design failures.
    * - FC4
      - Output-referred offset at ff_hot of 7.0 mV sigma.
      - breaks cmp_offset at ff_hot

@@ -253,9 +253,11 @@ kept when the fix lands, so the same slip is not made twice.
        converter, KLU let the ff_cold runs of conv at 3.6 V and 1 mA and of
        startup finish, while conv at 0.1 mA and step still stopped at the
        start of a clock ramp (1.16 and 0.81 us).
-     - Open. No setting or circuit change removed every stop; the rows stand
-       in ``signoff/pending``. These were single ngspice runs of the decks
-       that ``signoff sim`` writes, outside CI, at commit d6c93b7.
+     - No mend of the cause. These were single ngspice runs of the decks
+       that ``signoff sim`` writes, outside CI, at commit d6c93b7. In the CI
+       run of 03e8447 no run stopped, after the step cap of 1 ns, the
+       successive-approximation offset bench, the new toggle stage and the
+       new comparator; any later change can bring a stop back.
    * - With reltol 1e-3 a conv run at tt, 1 mA took about a tenth of the
        time points of reltol 1e-4 (1119 accepted against 11482 a
        microsecond) but stopped within 0.3 to 0.9 us at tt, ss_hot and

@@ -47,58 +47,63 @@ The blocks are listed in the table below.
 ## 2 Results
 
 The figures below come from one `signoff run` of the whole configuration in
-CI (`.ci/run`) on a clean clone of commit 0b2dbda, on the schematics (kit
-devices with junction areas and estimated wire loads, no layout extracted
-yet). Rows that are not met, or that could not be measured, are listed in
+CI (`.ci/run`) on a clean clone of commit 03e8447. The power stage runs as
+its capacitance-only extraction from the drawn layout (`make layout`), and
+the other blocks as schematics with junction areas and estimated wire loads.
+Rows that are not met, or that could not be measured, are listed in
 `signoff/pending` with their reasons.
 
 The rows of the specification are summarised in the table below.
 
-| Row | Limit | Figure, schematic | Status |
+| Row | Limit | Figure (power stage extracted) | Status |
 |---|---|---|---|
-| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.2001 V | met |
-| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1985 to 1.2130 V in 18 of 20 runs | open: the 2 ff_cold runs at 3.6 V stop in ngspice |
-| ripple (same runs) | 80 mV or less | 12.4 to 27.9 mV in 18 of 20 runs | open: the same 2 runs |
-| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 59.5 (ss_hot) to 60.5 % at four corners | open: the ff_cold run stops in ngspice |
-| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.229 V (ss_hot) to 1.294 V (ff_cold) | met |
-| startup_time (1.2 kohm) | 10 us or less | 1.17 to 1.60 us at four corners | open: the ff_cold run stops in ngspice at 1.36 us |
-| startup_peak | 1.32 V or less | 1.227 to 1.241 V at four corners | open: the same run |
-| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | tt -10.5 to +11.6 mV, ff_hot -21.3 to +21.1 mV | open: missed at ff_hot, 8 of 200 samples stop in ngspice |
-| iq_noload (tt) | 50 uA or less | 19.86 uA over one fire interval (7.22 us) | met |
-| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1871 to 1.2264 V at three corners | open: the ss_cold and ff_cold runs stop in ngspice |
+| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.1997 V | met |
+| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.2004 to 1.2127 V in 19 of 20 runs | open: the ss_cold run at 3.6 V and 0.1 mA is too short for two whole intervals |
+| ripple (same runs) | 80 mV or less | 12.9 to 30.7 mV in 19 of 20 runs | open: the same run |
+| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.2 (ss_hot) to 61.4 % (ff_cold) | met |
+| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.2128 V (ss_hot) to 1.2610 V (ff_cold) | met |
+| startup_time (1.2 kohm) | 10 us or less | 1.14 to 1.63 us | met |
+| startup_peak | 1.32 V or less | 1.2249 to 1.2563 V | met |
+| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | -12.13 to +12.08 mV at ff_hot (sigma 4.03 mV), 2.51 to 3.19 mV sigma elsewhere | met, every sample finished |
+| iq_noload (tt) | 50 uA or less | 10.86 uA over one fire interval | met |
+| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1854 to 1.2260 V | met |
 | model_err, ctrl_bench, ctrl_reset, flow rows | see specification | not built yet | open |
-| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 64.8 % | missed (stretch, gates nothing) |
+| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 68.57 % | met (stretch) |
 | model_yield (stretch) | 99.7 % or more | not built yet | open |
 
+The project's own rows, unlocked, are below.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| startup_time_vin_* and startup_peak_vin_* (the other input voltage at each corner) | 10 us, 1.32 V | 1.17 to 1.50 us, peaks 1.2240 to 1.2680 V | met |
+| force_noload_guard (3.6 V, no load, forced) | 1.5 V or less | 1.4821 V (ff_hot) to 1.5254 V (ss_cold) | open: missed at tt, ss_cold and ss_hot |
+
 At 1 mA the converter fires one phase pair every few clock edges, in bursts of
-one fire at 3.6 V and of two or three at 3.0 V. The stretch row eff_3v0_typ
-read 71.0 % in the run of 077eb54, before the output capacitor was rebuilt;
-in this run tt gives 64.8 % where ss_hot gives 70.4 % and ff_hot 69.7 %. From
-that run's conv.dat at 3.0 V and 1 mA, the input charge above half the output
-charge is 7.7 pC a fire at tt, 7.1 pC at ss_cold, 4.3 pC at ss_hot and 5.8 pC
-at ff_hot, while the block bench pwr_charge gives 4.4 pC of driver charge a
-fire at tt and 3.3 V (`make pwr_charge`, commit a250136). Where the rest goes
-at tt is not found yet.
+one fire at 3.6 V and of two or three at 3.0 V. conv also prints VOUT at the
+comparator's sample after each burst and at the burst's peak: 91.6 to 99.7 %
+of a burst has landed by the next sample at 1 mA. The drawn power stage
+(`doc/power_layout.png`) measures 577 x 286 um (0.165 mm2 with its flying
+capacitors); the output capacitor and the rest are not drawn yet.
 
 The cost of that run is given by bench in the table below, as the minutes
 from each run's start to its log's end, summed over the bench's runs.
 
 | Bench | Runs | Run-minutes | Longest run |
 |---|---|---|---|
-| conv | 21 | 221.7 | 18.8 min (ff_hot, 3.6 V, 0.1 mA) |
-| startup | 5 | 76.2 | 26.6 min (ss_cold) |
-| cmpofs | 200 | 70.1 | 0.6 min |
-| force | 5 | 66.6 | 14.1 min (tt) |
-| step | 5 | 66.5 | 17.8 min (ss_hot) |
-| iq | 1 | 22.3 | 22.3 min |
-| typ_vout fault rerun | 1 | 9.0 | 9.0 min |
+| conv | 21 | 227.3 | 16.5 min (ff_cold, 3.6 V, 0.1 mA) |
+| startup | 11 | 143.6 | 21.5 min (ss_cold) |
+| step | 5 | 85.3 | 19.9 min (ss_cold) |
+| force | 10 | 58.6 | 7.9 min (ss_cold, 3.0 V, 2 mA) |
+| iq | 1 | 21.0 | 21.0 min |
+| cmpofs | 200 | 16.3 | 0.1 min |
 
-The spec check took 76.1 minutes and the whole `.ci/run` 85.3 minutes on 8
-cores, against the aim of 30 minutes, 200 CPU minutes and 10 minutes a run
-(`ci_time` in `signoff/pending`). The runs share 8 cores, eight at a time. The
-typ_vout deck, rerun alone for the fault, took about 300 s a simulated
-microsecond here, against about 116 s on the machine that timed commit
-40308f6 at 48.8 minutes, so the two totals do not compare.
+The spec check took 75.0 minutes and 552 run-minutes on 8 cores, against the
+aim of 30 minutes, 200 CPU minutes and 10 minutes a run (`ci_time` in
+`signoff/pending`). Against the run of 0b2dbda (524 run-minutes) it carries
+six more start-up runs and five forced runs at no load, the extracted power
+stage (162 transistors in place of 84), and no run stopped early. A skip
+edge of the converter costs about 167 accepted time points at tt, against
+213 before the toggle stage was rebuilt (design failures, section 1).
 
 ## 3 Use
 
@@ -118,9 +123,9 @@ The converter runs are made with these commands.
 
 CI (`.ci/run`) installs what it needs, checks the tools, calls `make test` and
 prints `signoff/pending`. Runs are cut to what their rows read: light-load conv
-runs measure two whole fire intervals, the offset ramp moves 1 mV a strobe,
-startup ends at 2.5 us, force measures over 0.5 us and iq ends after its
-second fire. `doc/failures.rst` gives the check of each cut and the tolerance
+runs measure two whole fire intervals, the offset bench finds each trip in
+eight strobes, startup ends at 2.5 us, force measures from 0.5 to 1 us and iq
+ends after its second fire. The converter benches cap the time step at 1 ns. `doc/failures.rst` gives the check of each cut and the tolerance
 changes that were tried and not kept.
 
 ## 4 Tools
