@@ -78,18 +78,20 @@ def value_at(table, name, when):
     return table[name][k - 1] + share * (table[name][k] - table[name][k - 1])
 
 
+def burst_runs(times, half_period):
+    """Runs of fires at consecutive clock edges, each a list of fire times."""
+    runs = []
+    for when in times:
+        if runs and when - runs[-1][-1] < 1.5 * half_period:
+            runs[-1].append(when)
+        else:
+            runs.append([when])
+    return runs
+
+
 def bursts(times, half_period):
     """Lengths of runs of fires at consecutive clock edges."""
-    lengths = []
-    run = 1
-    for earlier, later in zip(times, times[1:]):
-        if later - earlier < 1.5 * half_period:
-            run += 1
-        else:
-            lengths.append(run)
-            run = 1
-    lengths.append(run)
-    return lengths
+    return [len(run) for run in burst_runs(times, half_period)]
 
 
 def landing(table, times, half_period, first_edge):
@@ -100,14 +102,11 @@ def landing(table, times, half_period, first_edge):
     within four half periods of the last fire's edge, or up to the next burst,
     stands for the settled level.
     """
-    runs = []
-    for when in times:
-        if runs and when - runs[-1][-1] < 1.5 * half_period:
-            runs[-1].append(when)
-        else:
-            runs.append([when])
-    edges = [(first_edge + ((run[0] - first_edge) // half_period) * half_period,
-              first_edge + ((run[-1] - first_edge) // half_period) * half_period) for run in runs]
+    def edge_before(when):
+        return first_edge + ((when - first_edge) // half_period) * half_period
+
+    runs = burst_runs(times, half_period)
+    edges = [(edge_before(run[0]), edge_before(run[-1])) for run in runs]
     end = table["time"][-1]
     before, sampled, settled = [], [], []
     for k, (first, last) in enumerate(edges):
