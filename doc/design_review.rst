@@ -115,8 +115,11 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
      - device overstress
      - A second supervisor level, 1.38 to 1.48 V, holds FIRE_HV low over
        FORCE.
-     - Block bench ``ov_guard`` at tt, ss_cold and ff_hot. The forced
-       no-load case on the whole converter is not built yet.
+     - Block bench ``ov_guard`` at tt, ss_cold and ff_hot. Project row
+       force_noload_guard (force bench, 3.6 V, no load, every corner) in the
+       CI run of 03e8447: 1.4821 V at ff_hot and 1.4989 V at ff_cold, but
+       1.5034, 1.5254 and 1.5102 V at tt, ss_cold and ss_hot, so the guard
+       is not yet enough; listed in ``signoff/pending``.
    * - DR11
      - A fixed sampling delay for FIRE_HV cannot hold its window over
        temperature and supply, and a late decision lands one edge late.

@@ -291,6 +291,30 @@ kept when the fix lands, so the same slip is not made twice.
        with the same spread (sigma 3.73 against 3.68 mV), at 5.6 s a sample
        against 13 s (``signoff sim`` outside CI, against the CI run of
        0b2dbda).
+   * - conv at ss_cold, 3.6 V, 0.1 mA gave no figure in the CI run of
+       03e8447: one whole fire interval after 0.3 us, where the light-load
+       window needs two.
+     - The run starts at 1.2 V, two fires come at once, and the next two at
+       2.11 and 3.31 us, so the 4.49 us run holds one interval after them.
+       The run length assumes the first fire comes within one interval.
+     - Open. The run must be longer or start nearer the trip point;
+       vout_mean and ripple stand in ``signoff/pending``.
+   * - With firing forced at 3.6 V and no load, VOUT reached 1.5034 V at tt,
+       1.5254 V at ss_cold and 1.5102 V at ss_hot (row force_noload_guard,
+       CI run of 03e8447), although the guard level is 1.44 V.
+     - Not traced. VOUT climbs about 0.7 V/us there, and the guard path (a
+       0.2 uA comparator and the up-shifter) lets firing go on past its
+       level; its delay was not measured.
+     - Open, listed in ``signoff/pending``.
+   * - Cheaper skip edges tried in the level shifter and the simulator, and
+       not kept.
+     - The strobe pulse's delay from an RC alone, without its four
+       long-channel inverters, cut the lvlsh bench's accepted points a
+       skip edge from 121 to 99 but not its Newton iterations (4633
+       against 4622 over 180 ns), which set the cost. ngspice's maxord 3
+       and 4 gave the same counts as the default on the iq deck.
+     - Neither kept. Single runs outside CI at tt on the tree after
+       45dad31.
    * - After the toggle stage was rebuilt, conv at tt, 3.0 V and 0.1 mA
        stopped at 1.21 us, the start of a rising clock ramp, which it had
        passed before (``signoff sim`` on 66c8f03, outside CI).
