@@ -39,19 +39,23 @@ ctrl-update: build/ctrl/ctrl.spice
 
 # ---- Converter runs ----
 
-typ: ctrl
+# Every target that simulates builds the drawn power stage and the controller
+# netlist first, because the converter benches run the stage's extraction.
+SIM_INPUTS := build/layout/power.gds build/ctrl/ctrl.spice
+
+typ: $(SIM_INPUTS)
 	$(SIM) conv --corner tt --at iload=$(LOAD) --at vdd=$(VIN)
 
-corners: ctrl
+corners: $(SIM_INPUTS)
 	$(SIM) conv --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
 
-mc:
+mc: $(SIM_INPUTS)
 	$(SIM) cmpofs --corner tt --samples 40
 
-$(BLOCK_BENCHES):
+$(BLOCK_BENCHES): $(SIM_INPUTS)
 	$(SIM) $@ --corner $(CORNER) -j 1
 
-blocks:
+blocks: $(SIM_INPUTS)
 	mkdir -p build/blocks
 	for bench in $(BLOCK_BENCHES); do \
 	    $(SIM) $$bench --corner $(CORNER) -j 1 --out build/blocks/$$bench.$(CORNER) \
@@ -64,7 +68,7 @@ CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_fastrc ff_cold_slowrc
 
 # One corner a call: benches of the VOUT domain take no vdd, and signoff
 # refuses a sweep of it across corners for them.
-crossings: ctrl
+crossings: $(SIM_INPUTS)
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings.toml $(filter-out pwr_charge brownout,$(BLOCK_BENCHES)) \
@@ -89,7 +93,7 @@ layout-plot: build/layout/power.gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl layout
+signoff: $(SIM_INPUTS)
 	signoff run signoff/power.toml
 	signoff run $(CONFIG)
 
