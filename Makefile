@@ -16,7 +16,7 @@ BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
                  brownout
 
 .PHONY: all ctrl ctrl-update typ corners mc blocks test unit signoff pending \
-        crossings layout layout-plot model flow datasheet $(BLOCK_BENCHES) clean
+        crossings layout layout-plot area model flow datasheet $(BLOCK_BENCHES) clean
 
 all: ctrl
 
@@ -41,7 +41,7 @@ ctrl-update: build/ctrl/ctrl.spice
 
 # Every target that simulates builds the drawn power stage and the controller
 # netlist first, because the converter benches run the stage's extraction.
-SIM_INPUTS := build/layout/power.gds build/ctrl/ctrl.spice
+SIM_INPUTS := build/layout/power.gds build/layout/power_pex.spice build/ctrl/ctrl.spice
 
 typ: $(SIM_INPUTS)
 	$(SIM) conv --corner tt --at iload=$(LOAD) --at vdd=$(VIN)
@@ -83,7 +83,22 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 build/layout/power.gds: layout/power.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/power.tcl </dev/null
 
+# The converter benches run this extraction, which merges each transistor's
+# fingers into one instance (M=n) to cut the deck's device count.
+build/layout/power_pex.spice: build/layout/power.gds layout/power_pex.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/power_pex.tcl </dev/null
+
 layout: build/layout/power.gds
+
+# Area by block: the drawn stage as signoff measures it, the rest estimated
+# from the netlists
+AREA_NETLISTS := ip/cout.spice ip/phasegen.spice ip/lvlsh.spice ip/cmp.spice \
+                 ip/divider.spice ip/ctrl.spice
+
+area: build/layout/power.gds
+	signoff run signoff/power.toml --only lvs > build/area_lvs.log
+	$(PYTHON) scripts/area.py --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    --drawn power=build/signoff/power/report.json $(AREA_NETLISTS)
 
 layout-plot: build/layout/power.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/power.gds doc/power_layout.png
