@@ -6,16 +6,32 @@ conv: converter regulating into a current load
 .include ip/cuyama.spice
 .include benches/frontend.inc
 
-* Eleven fire intervals after the settling time at full load, so the
-* measurement always finds ten whole ones. At light load three are simulated
-* for an even two, one fire of each unit, since the mean and the ripple need
-* no more (two and four intervals of one run agree within 0.04 mV of ripple
-* and 0.002 point of efficiency at tt, 3.3 V, 0.1 mA, run of d6c93b7). The
-* flying capacitance follows the corner's MIM (54, 60 and 66 pF at vcore
-* 1.14, 1.2 and 1.26 V).
+* ---- Run length ----
+* One fire moves at most q_fire = 2 cfly (vdd - 2 vtrip), so fires come at
+* most t_fire = q_fire / (iload + iself) apart, iself being a floor under the
+* converter's own draw from VOUT (about 15 uA at tt). The window holds ten
+* fire intervals where ten fit in 1.6 us, else the largest even count that
+* does, and never fewer than two, so that both units fire in it.
+*
+* VOUT starts 3 mV above the trip point (VREF times 5/4). The controller's
+* registers come up in whatever state the operating point leaves, which fired
+* the first edge in the runs at tt and ss_cold. The window therefore opens at
+* the first fire after 50 ns, which the loop decides from VOUT drawn down to
+* the trip, and the run allows for one interval of wait before it. The count
+* and the start are written to conv.plan for the measurement. The flying
+* capacitance follows the corner's MIM (54, 60 and 66 pF at vcore 1.14, 1.2
+* and 1.26 V).
 .param cfly      = {54p + (vcore - 1.14) * 100p}
-.param intervals = {iload > 0.5m ? 11 : 3}
-.param tstop     = {0.6u + intervals * 2 * cfly * (vdd - 2.4) / iload}
+.param vtrip     = {0.96 * 5 / 4}
+.param iself     = 10u
+.param qfire     = {2 * cfly * (vdd - 2 * vtrip)}
+.param tfire     = {qfire / (iload + iself)}
+.param intervals = {max(2, min(10, 2 * floor(0.8u / tfire)))}
+.param tstart    = 50n
+.param vstart    = {vtrip + 3m}
+.param tstop     = {tstart + 50n + 1.1 * (intervals + 1.2) * tfire}
+.csparam intervals = {intervals}
+.csparam tstart    = {tstart}
 
 VVIN    vin_src  0        {vdd}
 RFORCE  force    0        10k
@@ -24,8 +40,8 @@ IL      vload    0        {iload}
 
 * One resting state for the toggle stage and both flying capacitors. The
 * operating point does not converge at ss_cold without it.
-.ic v(vout)=1.2 v(xdut.xphasegen.phi)=0
-.ic v(xdut.xpower.ta)=1.2 v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)=1.2
+.ic v(vout)={vstart} v(xdut.xphasegen.phi)=0
+.ic v(xdut.xpower.ta)={vstart} v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)={vstart}
 .save v(vin) v(vout) v(xdut.p1) i(vamin) i(vilm)
 * Steps are capped at 1 ns. With 5 ns steps between clock edges some runs
 * stopped at the start of a clock ramp (design failures, section 5).
@@ -41,5 +57,7 @@ let ein  = integ(v(vin) * i(vamin))
 let eout = integ(v(vout) * i(vilm))
 let aout = integ(v(vout))
 wrdata conv.dat vin vout p1 qin ein eout aout
+echo "intervals $&intervals" > conv.plan
+echo "start $&tstart" >> conv.plan
 .endc
 .end

@@ -8,12 +8,14 @@ Reads the table that a converter bench writes with ngspice's wrdata (single
 time scale, vector names in the first line): time, VIN at the pin, VOUT, the
 phase signal P1, and the running integrals of input charge, input energy,
 output energy and VOUT. A fire toggles P1, so every crossing of P1 through
-half of VIN is one fire. The window runs from one fire to a later one, so a
-partial interval never biases the averages. Below a light-load current the
-window holds an even number of intervals, because the two units alternate.
-For each burst in the window it also gives VOUT at the comparator's sample
-after the burst and at the burst's peak, and the share of the burst's lift
-already landed at that sample.
+half of VIN is one fire. The window holds a given number of whole fire
+intervals, so a partial interval never biases the averages, and its ends sit
+just before the first and the last fire where VOUT falls through one level,
+so the output capacitor holds the same charge at both. The count comes from
+the command line or from the plan file that the bench writes. For each burst
+in the window it also gives VOUT at the comparator's sample after the burst
+and at the burst's peak, and the share of the burst's lift already landed at
+that sample.
 """
 
 import argparse
@@ -134,28 +136,89 @@ def landing(table, times, half_period, first_edge):
     }
 
 
-def load_current(table):
-    """Mean load current of the whole record, from output energy over integrated VOUT."""
-    area = table["aout"][-1] - table["aout"][0]
-    if area <= 0:
-        raise MeasureError(f"integrated output {area:.4g} V s is not positive")
-    return (table["eout"][-1] - table["eout"][0]) / area
+def level_window(table, fires, first_fire, last_fire, half_period):
+    """Window ends just before two fires, where VOUT falls through one level.
+
+    Fires come on clock edges, so VOUT at a fire lies anywhere in the last
+    half period of droop, and a window from fire to fire would change the
+    charge on the output capacitor by up to that droop (about 2 points of
+    efficiency over ten intervals at 1 mA). Both ends are moved back to where
+    VOUT falls through the higher of the two lows before the fires, so the
+    stored charge is the same at both ends and the window still holds the
+    same whole fires. Each end is looked for within a whole clock period
+    before its fire and after the fire before it. Where VOUT does not fall
+    through that level there, the output is not regulating and the window
+    runs from fire to fire.
+    """
+    time, vout = table["time"], table["vout"]
+
+    def earliest(fire):
+        before = [t for t in fires if t < fire]
+        return max([fire - 2 * half_period] + before[-1:])
+
+    def low_before(fire):
+        lo = bisect.bisect_left(time, earliest(fire))
+        hi = bisect.bisect_right(time, fire)
+        return min(vout[lo:hi] + [value_at(table, "vout", fire)])
+
+    def crossing(fire, level):
+        limit = earliest(fire)
+        k = bisect.bisect_right(time, fire) - 1
+        while k > 0 and time[k] >= limit and vout[k] < level:
+            k -= 1
+        if vout[k] < level or time[k] < limit:
+            return None
+        if k + 1 >= len(time) or time[k + 1] > fire:
+            return time[k]
+        share = (vout[k] - level) / (vout[k] - vout[k + 1])
+        return time[k] + share * (time[k + 1] - time[k])
+
+    level = max(low_before(first_fire), low_before(last_fire))
+    first, last = crossing(first_fire, level), crossing(last_fire, level)
+    if first is None or last is None:
+        return first_fire, last_fire
+    return first, last
 
 
-def measure(table, start, minimum_intervals, half_period, light_load=0.0, light_intervals=None,
-            first_edge=None):
-    times = [t for t in fire_times(table) if t >= start]
+def read_plan(path):
+    """Fire intervals and earliest fire that the bench asks for, from its plan file.
+
+    The file holds "intervals N" (a whole count, required) and "start S" (in
+    seconds, optional, 0 when absent), one to a line.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read plan {path}: {error.strerror}") from error
+    plan = {}
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != 2 or fields[0] not in ("intervals", "start") or fields[0] in plan:
+            raise MeasureError(f"{path}:{number}: expected 'intervals N' or 'start S', once each")
+        try:
+            value = float(fields[1])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if fields[0] == "intervals" and (value != int(value) or value < 1):
+            raise MeasureError(f"{path}:{number}: {fields[1]} is not a whole count")
+        if fields[0] == "start" and not 0 <= value < 1e-3:
+            raise MeasureError(f"{path}:{number}: start {fields[1]} s is out of range")
+        plan[fields[0]] = value
+    if "intervals" not in plan:
+        raise MeasureError(f"{path}: no interval count")
+    return int(plan["intervals"]), plan.get("start", 0.0)
+
+
+def measure(table, start, intervals, half_period, first_edge=None):
+    every_fire = fire_times(table)
+    times = [t for t in every_fire if t >= start]
     if len(times) < 2:
         raise MeasureError(f"{len(times)} fire(s) after {start * 1e6:.3f} us, no whole interval")
-    if light_intervals is not None and load_current(table) < light_load:
-        minimum_intervals = light_intervals
-        if (len(times) - 1) % 2:
-            times = times[:-1]
-    intervals = len(times) - 1
-    if intervals < minimum_intervals:
-        raise MeasureError(f"{intervals} fire intervals after {start * 1e6:.3f} us, "
-                           f"at least {minimum_intervals} needed")
-    first, last = times[0], times[-1]
+    if len(times) - 1 < intervals:
+        raise MeasureError(f"{len(times) - 1} fire intervals after {start * 1e6:.3f} us, "
+                           f"at least {intervals} needed")
+    times = times[:intervals + 1]
+    first, last = level_window(table, every_fire, times[0], times[-1], half_period)
     span = last - first
     energy_in = value_at(table, "ein", last) - value_at(table, "ein", first)
     energy_out = value_at(table, "eout", last) - value_at(table, "eout", first)
@@ -169,7 +232,7 @@ def measure(table, start, minimum_intervals, half_period, light_load=0.0, light_
         "ripple_mv": (max(window) - min(window)) * 1e3,
         "eff_pct": 100.0 * energy_out / energy_in,
         "iin_ua": (value_at(table, "qin", last) - value_at(table, "qin", first)) / span * 1e6,
-        "fire_intervals": intervals,
+        "fire_intervals": len(times) - 1,
         "window_us": span * 1e6,
         "fires_per_burst": max(bursts(times, half_period)),
     }
@@ -181,20 +244,25 @@ def measure(table, start, minimum_intervals, half_period, light_load=0.0, light_
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("table")
-    parser.add_argument("--start", type=float, default=0.0, help="earliest fire, s")
-    parser.add_argument("--intervals", type=int, default=10, help="fewest fire intervals")
+    parser.add_argument("--start", type=float, default=0.0,
+                        help="earliest fire, s, where no plan gives it")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--intervals", type=int, help="fire intervals in the window")
+    source.add_argument("--plan", help="plan file of the bench, giving the fire intervals")
     parser.add_argument("--half-period", type=float, default=25e-9, help="clock half period, s")
-    parser.add_argument("--light-load", type=float, default=0.0,
-                        help="load current below which --light-intervals applies, A")
-    parser.add_argument("--light-intervals", type=int, default=None,
-                        help="fewest fire intervals at light load, counted even")
     parser.add_argument("--first-edge", type=float, default=10.5e-9,
                         help="middle of the first clock edge, s")
     parser.add_argument("--only", default="", help="comma-separated figures to print")
     args = parser.parse_args(argv)
     try:
-        figures = measure(read_table(args.table), args.start, args.intervals, args.half_period,
-                          args.light_load, args.light_intervals, args.first_edge)
+        if args.plan:
+            intervals, start = read_plan(args.plan)
+        else:
+            intervals, start = args.intervals, args.start
+        if intervals < 1:
+            raise MeasureError(f"{intervals} fire intervals asked for")
+        figures = measure(read_table(args.table), start, intervals, args.half_period,
+                          args.first_edge)
     except MeasureError as error:
         print(f"convmeas: {error}", file=sys.stderr)
         return 1

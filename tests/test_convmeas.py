@@ -61,7 +61,8 @@ def test_known_efficiency(tmp_path):
     synthetic(path, regular_fires(14), efficiency=0.6)
     figures = convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF)
     assert figures["eff_pct"] == pytest.approx(60.0, abs=0.5)
-    assert figures["fire_intervals"] == 13
+    assert figures["fire_intervals"] == 10
+    assert figures["window_us"] == pytest.approx(1.0, rel=1e-3)
     assert figures["iin_ua"] == pytest.approx(1e3 * 1.2 / 0.6 / 3.3, rel=0.02)
 
 
@@ -75,6 +76,29 @@ def test_window_start_swept_across_one_interval(tmp_path):
         readings.append(convmeas.measure(table, start, 10, HALF)["eff_pct"])
     assert max(readings) - min(readings) <= 0.5
     assert all(abs(reading - 58.0) <= 0.5 for reading in readings)
+
+
+def test_edge_quantised_fires_read_one_efficiency(tmp_path):
+    path = tmp_path / "conv.dat"
+    # 1 mA and 107 pC a fire want a fire every 107 ns, but fires come on 25 ns
+    # clock edges, so VOUT at a fire wanders over one half period of droop.
+    # Fire to fire, ten intervals read up to about 2 points apart; between
+    # equal levels before the fires they read the same.
+    fires = [10.76e-9 + 25e-9 * round(k * 107 / 25) for k in range(1, 22)]
+    synthetic(path, fires, efficiency=0.65, iload=1e-3, packet=107e-12)
+    table = convmeas.read_table(path)
+    readings, raw = [], []
+    for k in range(8):
+        figures = convmeas.measure(table, fires[k] - 1e-9, 10, HALF)
+        readings.append(figures["eff_pct"])
+        first, last = fires[k], fires[k + 10]
+        energy_in = convmeas.value_at(table, "ein", last) - convmeas.value_at(table, "ein", first)
+        energy_out = convmeas.value_at(table, "eout", last) - convmeas.value_at(table, "eout", first)
+        raw.append(100.0 * energy_out / energy_in)
+    expected = 100.0 * 1.2 * 107e-9 * 1e-3 / (1.2 * 1e-3 * (fires[-1] - fires[0]) / 20 / 0.65)
+    assert max(raw) - min(raw) > 1.0
+    assert max(readings) - min(readings) < 0.2
+    assert all(abs(reading - expected) < 0.2 for reading in readings)
 
 
 def test_factor_of_two_in_efficiency_is_seen(tmp_path):
@@ -126,43 +150,79 @@ def test_window_with_no_fire_fails(tmp_path):
         convmeas.measure(convmeas.read_table(path), 1e-6, 10, HALF)
 
 
-def test_light_load_takes_an_even_count(tmp_path):
+def write_plan(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_plan_count_is_used_at_light_and_full_load(tmp_path):
+    light, heavy = tmp_path / "light.dat", tmp_path / "heavy.dat"
+    # 0.1 mA with 1 us intervals and 1 mA with 100 ns ones, each with the
+    # count its bench would plan (two and ten), read in both orders
+    synthetic(light, regular_fires(5, interval=1e-6, first=0.5e-6), iload=0.1e-3, packet=100e-12)
+    synthetic(heavy, regular_fires(14), iload=1e-3, packet=100e-12)
+    two, _ = convmeas.read_plan(write_plan(tmp_path / "two.plan", "intervals 2\n"))
+    ten, _ = convmeas.read_plan(write_plan(tmp_path / "ten.plan", "intervals 10\n"))
+    for table, count, span in ((heavy, ten, 1.0), (light, two, 2.0), (heavy, two, 0.2),
+                               (light, ten, None)):
+        if span is None:
+            with pytest.raises(convmeas.MeasureError, match="at least 10"):
+                convmeas.measure(convmeas.read_table(table), 0.0, count, HALF)
+            continue
+        figures = convmeas.measure(convmeas.read_table(table), 0.0, count, HALF)
+        assert figures["fire_intervals"] == count
+        assert figures["window_us"] == pytest.approx(span, abs=1e-3)
+        assert figures["vout_mean"] == pytest.approx(1.2, abs=0.001)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no interval count"),
+    ("intervals\n", "expected 'intervals N'"),
+    ("intervals two\n", "could not convert"),
+    ("intervals 2.5\n", "not a whole count"),
+    ("intervals 0\n", "not a whole count"),
+    ("intervals 2\nintervals 4\n", "once each"),
+    ("windows 2\n", "expected 'intervals N'"),
+    ("intervals 2\nstart -1e-9\n", "out of range"),
+    ("intervals 2\nstart 5e-8\nstart 5e-8\n", "once each"),
+    ("start 5e-8\n", "no interval count"),
+])
+def test_garbled_plan_fails(tmp_path, text, message):
+    with pytest.raises(convmeas.MeasureError, match=message):
+        convmeas.read_plan(write_plan(tmp_path / "conv.plan", text))
+
+
+def test_plan_start_moves_the_window(tmp_path, capsys):
     path = tmp_path / "conv.dat"
-    # 0.1 mA and six fires: five intervals found, four kept. The first fire
-    # comes half an interval in, so the output saws about 1.2 V.
-    synthetic(path, regular_fires(6, interval=1e-6, first=0.5e-6), iload=0.1e-3, packet=100e-12)
-    figures = convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF, 0.5e-3, 4)
-    assert figures["fire_intervals"] == 4
-    assert figures["window_us"] == pytest.approx(4.0, rel=1e-3)
-    assert figures["vout_mean"] == pytest.approx(1.2, abs=0.001)
+    # an opening fire at 50 ns, then fires every 100 ns from 250 ns: a start
+    # of 120 ns opens the window at 250 ns, no start at 50 ns
+    synthetic(path, [50e-9] + regular_fires(13, first=250e-9))
+    assert convmeas.read_plan(write_plan(tmp_path / "a.plan", "start 1.2e-07\nintervals 4\n")) \
+        == (4, pytest.approx(120e-9))
+    late = write_plan(tmp_path / "late.plan", "intervals 4\nstart 1.2e-07\n")
+    early = write_plan(tmp_path / "early.plan", "intervals 4\n")
+    for plan, span in ((late, 0.4), (early, 0.5)):
+        assert convmeas.main([str(path), "--plan", plan, "--only", "window_us"]) == 0
+        name, value = capsys.readouterr().out.split("=")
+        assert name.strip() == "window_us"
+        assert float(value) == pytest.approx(span, abs=1e-3)
 
 
-def test_light_rule_not_applied_at_full_load(tmp_path):
+def test_missing_plan_fails(tmp_path):
     path = tmp_path / "conv.dat"
-    # 1 mA with five intervals must still fail the ten-interval minimum
-    synthetic(path, regular_fires(6))
-    with pytest.raises(convmeas.MeasureError, match="at least 10"):
-        convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF, 0.5e-3, 4)
+    synthetic(path, regular_fires(12))
+    assert convmeas.main([str(path), "--plan", str(tmp_path / "absent.plan")]) == 1
 
 
-def test_light_load_with_too_few_intervals_fails(tmp_path):
+def test_interval_count_is_required(tmp_path):
     path = tmp_path / "conv.dat"
-    # three intervals found, two kept, against four needed
-    synthetic(path, regular_fires(4, interval=1e-6), iload=0.1e-3, packet=100e-12)
-    with pytest.raises(convmeas.MeasureError, match="at least 4"):
-        convmeas.measure(convmeas.read_table(path), 0.0, 10, HALF, 0.5e-3, 4)
-
-
-def test_load_current_known_answer(tmp_path):
-    heavy, light = tmp_path / "a.dat", tmp_path / "b.dat"
-    synthetic(heavy, regular_fires(12), iload=1e-3)
-    synthetic(light, regular_fires(6, interval=1e-6), iload=0.1e-3, packet=100e-12)
-    assert convmeas.load_current(convmeas.read_table(heavy)) == pytest.approx(1e-3, rel=0.02)
-    assert convmeas.load_current(convmeas.read_table(light)) == pytest.approx(0.1e-3, rel=0.02)
+    synthetic(path, regular_fires(12))
+    with pytest.raises(SystemExit):
+        convmeas.main([str(path)])
 
 
 def test_missing_file_fails(tmp_path):
-    assert convmeas.main([str(tmp_path / "absent.dat")]) == 1
+    assert convmeas.main([str(tmp_path / "absent.dat"), "--intervals", "10"]) == 1
 
 
 def test_missing_column_fails(tmp_path):
@@ -195,10 +255,11 @@ def test_short_line_fails(tmp_path):
 def test_main_prints_named_figures(tmp_path, capsys):
     path = tmp_path / "conv.dat"
     synthetic(path, regular_fires(12))
-    assert convmeas.main([str(path), "--only", "eff_pct,fire_intervals"]) == 0
+    plan = write_plan(tmp_path / "conv.plan", "intervals 10\n")
+    assert convmeas.main([str(path), "--plan", plan, "--only", "eff_pct,fire_intervals"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("eff_pct = ")
-    assert lines[1] == "fire_intervals = 11"
+    assert lines[1] == "fire_intervals = 10"
     assert not math.isnan(float(lines[0].split("=")[1]))
 
 
