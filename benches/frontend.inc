@@ -7,7 +7,10 @@ VCLK    clk_src  0        pulse(0 {vdd} 10n 1n 1n 24n 50n)
 RCLK    clk_src  clk      50
 
 * ---- Reference through 10 kohm ----
-VVREF   vref_src 0        0.96
+* vref_shift stands in for a comparator offset: 0.8 mV of it moves the trip by
+* 1 mV at the output. It is zero in every sign-off run.
+.param vref_shift = 0
+VVREF   vref_src 0        {0.96 + vref_shift}
 RVREF   vref_src vref     10k
 
 * ---- Input supply pin, 0.5 ohm ----

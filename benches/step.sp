@@ -8,7 +8,7 @@ step: converter under load steps between 0.1 and 1 mA
 
 VVIN    vin_src  0        {vdd}
 RFORCE  force    0        10k
-IL      vout     0        pwl(0 1m 0.8u 1m 0.81u 0.1m 2.8u 0.1m 2.81u 1m 4.5u 1m)
+IL      vout     0        pwl(0 1m 0.5u 1m 0.51u 0.1m 2.5u 0.1m 2.51u 1m 4.2u 1m)
 
 * One resting state for the toggle stage and both flying capacitors. The
 * operating point does not converge at ss_cold without it.
@@ -17,14 +17,14 @@ IL      vout     0        pwl(0 1m 0.8u 1m 0.81u 0.1m 2.8u 0.1m 2.81u 1m 4.5u 1m
 .save v(vout)
 * Steps are capped at 1 ns. With 5 ns steps between clock edges some runs
 * stopped at the start of a clock ramp (design failures, section 5).
-.tran 1n 4.5u 0 1n
+.tran 1n 4.2u 0 1n
 
 * Measured in the control block, where the results are vectors. Both
 * extremes are printed as vout_ext, and each is held to the window.
 .control
 run
-meas tran vout_low  min v(vout) from=0.5u to=4.5u
-meas tran vout_high max v(vout) from=0.5u to=4.5u
+meas tran vout_low  min v(vout) from=0.2u to=4.2u
+meas tran vout_high max v(vout) from=0.2u to=4.2u
 let vout_ext = vout_low
 print vout_ext
 let vout_ext = vout_high
