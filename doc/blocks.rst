@@ -52,7 +52,7 @@ rows of the specification, so sign-off does not judge them.
    * - divstep
      - VFB step 2 ns after a 26 mV VOUT step, drift 200 ns later, divider
        current at 1.26 V
-     - 20.85 mV, -0.46 mV, 0.84 uA (af64b2a)
+     - 20.79 mV, -0.32 mV, 0.81 uA (five bent units, 1ae6646)
      - 20.8 mV, within 0.5 mV, 1.5 uA or less
      - yes
    * - cmp_supply
@@ -145,8 +145,10 @@ specification's ranges are not all run yet.
      - recovers
    * - divstep
      - ss_cold, ff_hot
-     - 20.84 mV and 20.79 mV at 2 ns, drift -0.58 mV and -0.34 mV
-     - drift misses 0.5 mV at ss_cold by 0.08 mV
+     - 20.76 mV and 20.79 mV at 2 ns, drift -0.35 mV and -0.30 mV (five
+       bent units, ``signoff sim`` on 1ae6646; before, forty segments gave
+       -0.58 mV at ss_cold)
+     - met
    * - cmp_supply
      - tt, ss_cold, ss_hot, ff_hot, ff_cold
      - 3.16, 2.41, 3.04, 4.40, 3.43 uA; decision 1.39, 1.67, 2.15, 1.37,
@@ -239,4 +241,130 @@ the comparator while it was being redesigned (divstep at tt on af64b2a gives
    * - fire_timing
      - FIRE_HV earliest 8.66, 6.48, 8.91, 6.20 ns after the edge; 0 errors
        in 32 edges
+     - met
+
+4 Whole converter from a fresh clone
+====================================
+
+``make typ`` was run in fresh clones of commit 12faa29, outside CI, with
+nothing built: each run built the drawn stage, its merged extraction and the
+controller netlist, and then simulated the converter at tt and 3.3 V. The
+table gives what each printed, and the CPU time of the whole command (GNU
+time, user plus system, other runs sharing the cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 14 12 22
+
+   * - Command
+     - Mean output
+     - Ripple
+     - Efficiency
+     - Input current
+     - Intervals
+     - CPU time
+   * - ``make typ LOAD=0.05m``
+     - see below
+     -
+     -
+     -
+     -
+     -
+   * - ``make typ LOAD=0.5m``
+     - 1.2049 V
+     - 20.23 mV
+     - 64.25 %
+     - 284.4 uA
+     - 6
+     - 302 s
+   * - ``make typ``
+     - 1.1996 V
+     - 21.63 mV
+     - 65.05 %
+     - 559.2 uA
+     - 10
+     - 314 s
+   * - ``make typ LOAD=2m``
+     - 1.1964 V
+     - 40.89 mV
+     - 61.52 %
+     - 1179.6 uA
+     - 10
+     - 204 s
+
+5 Area
+======
+
+``make area`` gives the converter's area by block. The power stage is drawn,
+and its area is the one that signoff measures on the layout. The other blocks
+are estimated from their netlists: each transistor counts its gate and its
+source and drain areas, each rhigh its body, each standard cell its Liberty
+area, and MIM, which sits in the top metals over the devices, counts where it
+is larger than the devices under it. Wiring and spacing are not counted. The
+figures come from ``make area`` on the tree of 12faa29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - power
+     - 164,964
+     - drawn
+   * - cout
+     - 996,480
+     - estimated
+   * - divider
+     - 4,224
+     - estimated
+   * - lvlsh
+     - 2,798
+     - estimated
+   * - cmp
+     - 1,332
+     - estimated
+   * - ctrl
+     - 180
+     - estimated
+   * - phasegen
+     - 111
+     - estimated
+   * - total
+     - 1,170,089 (1.17 mm2)
+     - against 1 mm2 in the plan
+
+The output capacitor's hv MOS array (240 cells of 400u x 10u) sets the total.
+The plan's 1 mm2 assumed the flying capacitors over the output capacitor,
+while the drawn stage places them beside its switches, and the MOS array is
+larger than the 0.8 mm2 the plan gave it. The budget is missed by 0.17 mm2.
+
+6 Step with the largest comparator offset
+=========================================
+
+The step bench was run at the fast corners with the comparator offset of the
+worst of 40 mismatch samples, outside CI. Runs of cmpofs with 40 samples
+(``signoff sim signoff/cuyama.toml cmpofs --corner ff_hot --samples 40``)
+gave a largest positive offset of 7.09 mV at ff_hot and 4.34 mV at ff_cold,
+against 0.09 mV without mismatch. The reference in the step bench was raised
+by 0.8 times the difference (``--at vref_shift=5.6m`` and ``3.4m``), which
+moves the trip at the output by the same amount. The runs are ``signoff sim``
+on 12faa29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Offset at the output
+     - Lowest and highest VOUT
+     - Against 1.14 to 1.26 V
+   * - ff_hot
+     - +7.00 mV
+     - 1.1955 V, 1.2329 V
+     - met
+   * - ff_cold
+     - +4.25 mV
+     - 1.1926 V, 1.2299 V
      - met

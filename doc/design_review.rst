@@ -59,8 +59,11 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
        part with more than 6.5 mV of positive offset crosses 1.26 V.
      - breaks step_vout at the fast corners
      - Decide at both clock edges, one phase pair a fire.
-     - Row step_vout at ff_hot and ff_cold. The step run with the
-       largest-offset comparator sample is not built yet.
+     - Row step_vout at ff_hot and ff_cold. Outside CI, step at ff_hot and
+       ff_cold with VREF raised by 0.8 times the largest positive offset of
+       40 cmpofs samples less the nominal one (7.00 and 4.25 mV at the
+       output, ``--at vref_shift=5.6m`` and ``3.4m``): 1.1955 to 1.2329 V
+       and 1.1926 to 1.2299 V (``signoff sim`` on 12faa29).
    * - DR5
      - The offset budget summed to 13.08 mV, and the spread of a 40-sample
        estimate makes about 6 % of seeds fail a design that meets it.
@@ -263,7 +266,9 @@ gives each finding with its state in the project now.
      - Output capacitor now 4.99 nF at ss_hot, 5.08 nF at ss_cold and
        5.35 nF at tt (``cout_leak``). Comparator supply now 3.16 uA at tt and
        4.40 uA at ff_hot with the comparator of FC4, still over 3 uA.
-       Hysteresis and divider drift are recorded and not mended.
+       Divider drift now 0.35 mV at ss_cold and 0.32 mV at tt, with the
+       string as five bent units and its bottom capacitor retrimmed
+       (1ae6646). Hysteresis is recorded and not mended.
      - Block results.
    * - FC6
      - Every run warned that the standard-cell subcircuits were defined
@@ -272,3 +277,75 @@ gives each finding with its state in the project now.
      - The configuration no longer includes the cell library, which signoff
        brings itself.
      - Run logs of the sign-off run.
+
+3 Review of the drawn core
+==========================
+
+The converter with its power stage drawn and extracted was reviewed from a
+clean CI run under GNU time, its netlists and layout script, the waveforms of
+the runs with the least margin, one conv run with every node saved, and a
+fresh clone used as a new user would. The table gives each finding with its
+state in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DC1
+     - On a fresh clone ``make typ`` and every other simulating target
+       failed, because only ``make test`` built the drawn stage.
+     - first command of the README fails
+     - Every simulating target has the drawn stage, its merged extraction
+       and the controller netlist as prerequisites. The README's use section
+       opens with ``make typ`` and ``make test``.
+     - ``tests/test_make_targets.py``: ``make -n`` of every simulating target
+       in a clean copy of the tracked files builds the layout, the
+       extraction and the controller before the first run. ``make typ`` from
+       a fresh clone in the block results.
+   * - DC2
+     - The conv deck and the measurement chose the interval count by two
+       different load thresholds, so 0.5 mA gave no figure, and the ss_cold
+       run at 3.6 V and 0.1 mA was one interval short in CI.
+     - a load between the row loads gives no figure; vout_mean and ripple
+       open at one corner
+     - One rule in the conv deck, written to a plan file that the
+       measurement reads: ten intervals where ten fit in 1.6 us, else the
+       largest even count that does, never fewer than two. The run starts
+       3 mV above the trip and lasts for the count plus one interval of the
+       largest packet, 2 C (VIN - 2 VOUT), over the load.
+     - ``tests/test_convmeas.py`` (plan counts at light and full load in both
+       orders, garbled and missing plans). ``make typ`` at 0.05, 0.5 and 2 mA
+       in the block results. Rows vout_mean and ripple at every corner in the
+       CI run.
+   * - DC3
+     - The sign-off took 250 CPU minutes against 200, the longest run 11.6
+       minutes against 10, with 188 accepted time points a skip edge and 455
+       a fire edge at tt.
+     - CI could not land on a 2-core machine
+     - The converter benches run an extraction with each transistor's fingers
+       merged (92 transistors in place of 162), the divider string is five
+       instances in place of forty, conv runs start near the trip and size
+       themselves from the packet, startup stops 0.6 us after VOUT reaches
+       1.14 V, and step starts its load steps 0.3 us earlier.
+     - The README's cost table and ``ci_time`` in ``signoff/pending``, from a
+       clean ``.ci/run`` under GNU time. The comparison at tt is in the
+       design failures.
+   * - DC4
+     - With firing forced at 3.6 V and no load, VOUT passed the guard level
+       by 39 to 82 mV, up to 1.5254 V at ss_cold.
+     - device overstress in a documented mode
+     - See the row force_noload_guard.
+     - ``ov_guard`` prints the guard delay and the delay of each part of its
+       path at every corner. Project row force_noload_guard.
+   * - DC5
+     - The README gave the drawn stage's area but not the converter's.
+     - the specification asks for the area with the output capacitor
+     - ``make area`` lists the area by block, the drawn stage as signoff
+       measures it and the rest estimated from the netlists.
+     - ``tests/test_area.py``. The area table in the README and the block
+       results.

@@ -293,12 +293,45 @@ kept when the fix lands, so the same slip is not made twice.
        0b2dbda).
    * - conv at ss_cold, 3.6 V, 0.1 mA gave no figure in the CI run of
        03e8447: one whole fire interval after 0.3 us, where the light-load
-       window needs two.
-     - The run starts at 1.2 V, two fires come at once, and the next two at
-       2.11 and 3.31 us, so the 4.49 us run holds one interval after them.
-       The run length assumes the first fire comes within one interval.
-     - Open. The run must be longer or start nearer the trip point;
-       vout_mean and ripple stand in ``signoff/pending``.
+       window needs two. ``make typ LOAD=0.5m`` gave no figure either.
+     - The run started at 1.2 V and its length assumed the first fire within
+       one interval, and the deck and the measurement chose the interval
+       count by two different load thresholds (0.5 mA simulated three
+       intervals and asked for ten).
+     - One rule in the conv deck, written to ``conv.plan`` for the
+       measurement: ten intervals where ten fit in 1.6 us, else the largest
+       even count that does, never fewer than two. VOUT starts 3 mV above
+       the trip, and the run lasts for the count plus 1.2 intervals of the
+       largest packet, 2 C (VIN - 2 VOUT), over the load plus 10 uA. The
+       ss_cold run at 3.6 V and 0.1 mA read 1.2111 V and 25.5 mV
+       (``signoff sim`` on the working tree after 115463b, outside CI).
+   * - A conv run started one packet below the trip, so that the first edge's
+       fire would lift VOUT just above it, read 61.05 % at tt, 3.3 V and
+       0.1 mA against 56.74 % for the deck of 115463b.
+     - The comparator decided "low" at the next edge although VFB stood 4 mV
+       above VREF: its preamplifier outputs, kicked about 0.27 V by every
+       strobe and settling through 400 kohm, still had the sign of the
+       operating point 11 ns after the 16 mV step on VFB. The loop fired a
+       second time, and the window opened with VOUT 5.7 mV above the trip,
+       about 30 pC that no input energy in the window paid for.
+     - VOUT starts above the trip, so the preamplifier starts on the side it
+       settles to, and the window opens at the first fire after 50 ns.
+       Starting with ``.ic`` on FIRE and the toggle state was tried and not
+       kept: an ``.ic`` on a latch output does not set the latch, which
+       restored its own state at 0+ and toggled the power stage at 3.3 ns.
+       In regulation a fire in flight counts as landed at that sample, so
+       the slow preamplifier matters only from a cold start; it is not
+       mended.
+   * - Efficiency from fire to fire read 64.10 to 66.24 % over ten-interval
+       windows of one conv record at tt, 3.3 V and 1 mA.
+     - Fires come on clock edges, so VOUT at a fire lies anywhere in the
+       last half period of droop (4.7 mV at 1 mA), up to 25 pC on the output
+       capacitor against 1100 pC delivered in the window.
+     - The window ends sit just before the first and the last fire, where
+       VOUT falls through the higher of the two lows, so the stored charge
+       is equal at both. The same record reads 64.86 to 65.21 %. A test
+       with fires on a 25 ns grid holds the reading within 0.2 point while
+       fire-to-fire windows spread by more than one point.
    * - With firing forced at 3.6 V and no load, VOUT reached 1.5034 V at tt,
        1.5254 V at ss_cold and 1.5102 V at ss_hot (row force_noload_guard,
        CI run of 03e8447), although the guard level is 1.44 V.
@@ -349,3 +382,11 @@ kept when the fix lands, so the same slip is not made twice.
        place of Sparse 1.3, which cost the same (287 against 283 s) and
        moved the stops (FC3). Single runs outside CI at tt and ff_cold, on
        d6c93b7 and its working tree.
+   * - startup simulated 2.5 us at every corner, 696 s at ss_cold in the
+       clean run of 115463b, against 10 minutes a run.
+     - The run length covered the slowest corner's start-up with margin.
+     - The deck stops 0.6 us after VOUT first reaches 1.14 V (ngspice
+       ``stop when`` and ``resume``). The peak came 111, 162 and 285 ns
+       after that crossing at ff_cold, tt and ss_cold, and every later
+       maximum up to 1.2 us after it was lower (``signoff sim`` on the
+       working tree after 115463b, outside CI).

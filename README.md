@@ -107,26 +107,43 @@ edge of the converter costs about 167 accepted time points at tt, against
 
 ## 3 Use
 
-The converter runs are made with these commands.
+On a fresh clone two commands do all the set-up. Each builds the drawn power
+stage and the controller netlist first, as every simulating target does.
+
+```
+make typ     # whole converter at tt, 3.3 V, 1 mA: mean output, ripple, efficiency, input current
+make test    # what CI runs: the project's own tests, then the whole sign-off
+```
+
+The other commands are listed in the table below.
 
 | Command | What it runs |
 |---|---|
-| `make typ` | Whole converter at tt, 3.3 V, 1 mA: mean output, ripple, efficiency, input current. `make typ LOAD=0.1m` runs the light load. |
+| `make typ LOAD=0.1m VIN=3.0` | The same run at another load, from no load to 2 mA, or input voltage. The run is as long as its fire intervals need, about 24 us of converter at no load. |
 | `make corners` | The conv bench at all five corners, at 3.0 and 3.6 V, 0.1 and 1 mA |
 | `make mc` | Comparator and divider offset, 40 fixed-seed mismatch samples at tt |
 | `make blocks CORNER=tt` | Every block bench at one corner, printed to `build/blocks/CORNER.txt` |
 | `make BENCH CORNER=ss_cold` | One block bench (`pwr_plates`, `divstep`, `sup_release`, ...) at one corner |
 | `make crossings` | Block benches where the ranges cross (`signoff/crossings.toml`), outside CI |
 | `make layout` | The drawn power stage, `build/layout/power.gds`; `make layout-plot` redraws `doc/power_layout.png` |
-| `make test` | The project's own tests, the drawn stage's `signoff run signoff/power.toml`, then `signoff run signoff/cuyama.toml` |
+| `make area` | The converter's area by block, drawn or estimated, against 1 mm2 |
 | `make model`, `make flow`, `make datasheet` | Not built yet; each fails with a message |
 
+A conv run starts VOUT one packet below the comparator's trip point, so the
+burst that the initial state fires lifts it just above, and the loop's own
+first fire comes within a few edges. Its length follows from the largest
+charge a fire can move, 2 C (VIN - 2 VOUT), and the load: the window holds ten
+fire intervals where ten fit in 1.6 us, else the largest even count that
+does, and never fewer than two. The deck states this rule once and writes
+the count for the measurement (`scripts/convmeas.py`).
+
 CI (`.ci/run`) installs what it needs, checks the tools, calls `make test` and
-prints `signoff/pending`. Runs are cut to what their rows read: light-load conv
-runs measure two whole fire intervals, the offset bench finds each trip in
-eight strobes, startup ends at 2.5 us, force measures from 0.5 to 1 us and iq
-ends after its second fire. The converter benches cap the time step at 1 ns. `doc/failures.rst` gives the check of each cut and the tolerance
-changes that were tried and not kept.
+prints `signoff/pending`. Other runs are cut to what their rows read: the
+offset bench finds each trip in eight strobes, startup stops 1.2 us after
+VOUT first reaches 1.14 V, force measures from 0.5 to 1 us and iq ends after
+its second fire. The converter benches cap the time step at 1 ns.
+`doc/failures.rst` gives the check of each cut and the tolerance changes that
+were tried and not kept.
 
 ## 4 Tools
 
