@@ -39,8 +39,12 @@ VILM    vout     vload    0
 IL      vload    0        {iload}
 
 * One resting state for the toggle stage and both flying capacitors. The
-* operating point does not converge at ss_cold without it.
+* operating point does not converge at ss_cold without it. The toggle stage's
+* falling-edge latch, which drives phi while CLK is low, is set to agree with
+* phi: left free, it came up opposite at ss_cold and 3.0 V and toggled the
+* power stage 3 ns into the run, a fire that no edge decided.
 .ic v(vout)={vstart} v(xdut.xphasegen.phi)=0
+.ic v(xdut.xphasegen.f1)=0 v(xdut.xphasegen.f2)={vdd}
 .ic v(xdut.xpower.ta)={vstart} v(xdut.xpower.ba)=0 v(xdut.xpower.tb)={vdd} v(xdut.xpower.bb)={vstart}
 .save v(vin) v(vout) v(xdut.p1) i(vamin) i(vilm)
 * Steps are capped at 1 ns. With 5 ns steps between clock edges some runs

@@ -264,12 +264,12 @@ time, user plus system, other runs sharing the cores).
      - Intervals
      - CPU time
    * - ``make typ LOAD=0.05m``
-     - see below
-     -
-     -
-     -
-     -
-     -
+     - 1.2093 V
+     - 20.34 mV
+     - 50.13 %
+     - 36.6 uA
+     - 2
+     - 777 s
    * - ``make typ LOAD=0.5m``
      - 1.2049 V
      - 20.23 mV

@@ -390,3 +390,19 @@ kept when the fix lands, so the same slip is not made twice.
        after that crossing at ff_cold, tt and ss_cold, and every later
        maximum up to 1.2 us after it was lower (``signoff sim`` on the
        working tree after 115463b, outside CI).
+   * - A skip edge still took 188 accepted time points at tt and 1 mA after
+       the cuts above (150 at 0.01 mA), against 100 aimed at. reltol 3e-4
+       gave 102 a skip edge and 337 a fire edge at tt and 0.1 mA, but conv
+       at tt, 3.3 V and 1 mA stopped at 0.687 us ("timestep too small",
+       node clk).
+     - Measured on 0.35 us of the conv deck at 0.01 mA with one block's
+       clock held at a time: the controller costs about 8 points a skip
+       edge, the comparator's strobe 10, the phase generator's clock
+       buffer 22 and the level shifter's clock path about 60. The clock
+       source alone, through 50 ohm into 100 fF with nothing else
+       switching, takes 48 points an edge at reltol 1e-4 and the 1 ns step
+       cap (35 with a 2.5 ns cap), and a smooth tanh clock edge took more
+       than the pulse source, not fewer.
+     - reltol stays 1e-4 and the cap 1 ns. The level shifter's clock path is
+       the place to cut. Single ngspice runs of decks that ``signoff sim``
+       wrote, on 12faa29 and its working tree, outside CI.

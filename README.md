@@ -31,16 +31,20 @@ CLK --+--> [phasegen] --P1,P1B,P2,P2B--> [power: unit A, unit B] ---+--- [cout]
 Each block is one SPICE subcircuit under `ip/`, and `ip/cuyama.spice` only
 connects them. The controller netlist `ip/ctrl.spice` is generated from
 `rtl/ctrl.sv` by Yosys and `scripts/ctrl_netlist.py` (`make ctrl-update`).
+The converter benches run the drawn power stage as a capacitance-only
+extraction in which each transistor's parallel fingers are one instance with
+`M=n` (92 transistors in place of the 162 that Magic lists finger by
+finger); signoff matches it against the schematic in every run.
 
 The blocks are listed in the table below.
 
 | Block | File | Devices | Function |
 |---|---|---|---|
-| power | `ip/power.spice`, drawn by `layout/power.tcl` | sg13_hv, cap_cmim | Two units of S1 to S4 with final drivers, 60 pF flying capacitor each |
+| power | `ip/power.spice`, drawn by `layout/power.tcl`, extracted by `layout/power_pex.tcl` | sg13_hv, cap_cmim | Two units of S1 to S4 with final drivers, 60 pF flying capacitor each |
 | phasegen | `ip/phasegen.spice` | sg13_hv | Double-edge toggle from two clock-steered latches, break-before-make phases, pre-drivers |
 | lvlsh | `ip/lvlsh.spice` | sg13_hv, sg13_lv, rhigh, cap_cmim | CLKP pulse, FIRE up-shifter, supervisor (V_on and overvoltage) |
 | cmp | `ip/cmp.spice` | sg13_lv, rhigh, cap_cmim | Preamplifier, StrongARM latch and SR latch |
-| divider | `ip/divider.spice` | rhigh, cap_cmim | Compensated 4/5 feedback divider |
+| divider | `ip/divider.spice` | rhigh, cap_cmim | Compensated 4/5 feedback divider of five bent rhigh units |
 | ctrl | `ip/ctrl.spice` | sg13g2_stdcell | Pulse-skipping decision, generated from `rtl/ctrl.sv` |
 | cout | `ip/cout.spice` | sg13_hv, cap_cmim | 5.35 nF output capacitor (tt), hv MOS of 240 repeated cells under MIM |
 
