@@ -339,9 +339,17 @@ state in the project now.
      - With firing forced at 3.6 V and no load, VOUT passed the guard level
        by 39 to 82 mV, up to 1.5254 V at ss_cold.
      - device overstress in a documented mode
-     - See the row force_noload_guard.
-     - ``ov_guard`` prints the guard delay and the delay of each part of its
-       path at every corner. Project row force_noload_guard.
+     - ``ov_guard`` now times the path on a 0.7 V/us ramp. The tap lagged
+       VOUT by about 60 ns, held back by the rhigh bodies, so it is
+       compensated with cap_cmim (440 fF over 150 fF) and now leads by 17 to
+       26 ns. The overvoltage comparator then takes 56 to 87 ns and the
+       output gate under 0.4 ns. The guard level stays 1.438 to 1.447 V.
+     - ``ov_guard`` at every corner: guard delay 38.6 to 61.7 ns from VOUT
+       crossing the level to FIRE_HV falling. Project row
+       force_noload_guard at every corner: 1.4675 V (ff_cold) to 1.4864 V
+       (ss_hot), against 1.5034 to 1.5254 V before (``signoff sim`` on the
+       level shifter's working tree, outside CI; the CI run is in the
+       README).
    * - DC5
      - The README gave the drawn stage's area but not the converter's.
      - the specification asks for the area with the output capacitor

@@ -14,12 +14,21 @@ cwpb    pb     VSS    10f   $ wire estimate
 
 * ---- Output divider ----
 
-* Tap near 2/3 of VOUT for the overvoltage level. The top unit is 4 % short
-* to take out the comparator's systematic offset, about 14 mV at the tap.
-xrd1    VOUT   tap    VSS    rhigh  w=0.5u l=433u  b=0  $ 1.28 Mohm
+* Tap near 2/3 of VOUT for the overvoltage level. The top unit is 2.7 %
+* short, which puts the level at 1.44 V with the comparator's offset, about
+* 10 mV at the tap on the bench's slow ramp.
+xrd1    VOUT   tap    VSS    rhigh  w=0.5u l=438u  b=0  $ 1.30 Mohm
 xrd2    tap    mid    VSS    rhigh  w=0.5u l=450u  b=0  $ 1.33 Mohm, 0.3 uA at 1.2 V
 xrd3    mid    VSS    VSS    rhigh  w=0.5u l=450u  b=0
 cwtap   tap    VSS    5f    $ wire estimate
+
+* Compensated tap. Without it the rhigh bodies held the tap about 60 ns
+* behind VOUT on the 0.7 V/us climb of forced firing. The top capacitor is
+* larger than the resistor ratio alone asks (2.08 times the bottom one),
+* because the bodies of the lower resistors and the comparator gate also
+* load the tap.
+xctt    VOUT   tap    cap_cmim  w=17u   l=17u   $ 440 fF, trimmed for no tap lag at tt
+xctb    tap    VSS    cap_cmim  w=10u   l=10u   $ 150 fF, above the tap's own 60 fF
 
 * ---- Supervisor comparator ----
 
@@ -66,18 +75,19 @@ xr6     RSTN   rpb    VOUT   VOUT   sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  
 
 * ---- Up-shifter ----
 
-* Six long-channel stages hold FIRE_HV for 6 ns after the CLK edge at the
-* fast corners. The settling budget at ss_cold absorbs the same delay.
-xf1     fd1    FIRE   VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  $ about 0.5 ns a stage
-xf2     fd1    FIRE   VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-xf3     fd2    fd1    VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xf4     fd2    fd1    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-xf5     fd3    fd2    VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xf6     fd3    fd2    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-xf7     fd4    fd3    VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xf8     fd4    fd3    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-xf9     fd5    fd4    VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xf10    fd5    fd4    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+* Five long-channel stages and two buffers hold FIRE_HV for 6 ns after the
+* CLK edge at the fast corners. The settling budget at ss_cold absorbs the
+* same delay.
+xf1     fd1    FIRE   VSS    VSS    sg13_lv_nmos w=0.3u  l=1.1u  ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  $ about 0.6 ns a stage
+xf2     fd1    FIRE   VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1.1u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+xf3     fd2    fd1    VSS    VSS    sg13_lv_nmos w=0.3u  l=1.1u  ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+xf4     fd2    fd1    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1.1u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+xf5     fd3    fd2    VSS    VSS    sg13_lv_nmos w=0.3u  l=1.1u  ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+xf6     fd3    fd2    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1.1u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+xf7     fd4    fd3    VSS    VSS    sg13_lv_nmos w=0.3u  l=1.1u  ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+xf8     fd4    fd3    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1.1u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+xf9     fd5    fd4    VSS    VSS    sg13_lv_nmos w=0.3u  l=1.1u  ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+xf10    fd5    fd4    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1.1u  ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 xf11    fired  fd5    VSS    VSS    sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u  $ drives 4u hv gate
 xf12    fired  fd5    VOUT   VOUT   sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 xf13    fireb  fired  VSS    VSS    sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
@@ -109,23 +119,22 @@ xc5     ckn    cka    VSS    VSS    sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p 
 xc6     ckn    cka    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
 * Pulse width from an RC and a long-channel chain in series. rhigh is slow
-* when cold and the chain when hot, so the sum moves less than either.
+* when cold and the chain when hot, so the sum moves less than either. The
+* RC node is sensed by a long-channel inverter. A short-channel one switched
+* sharply on the slow ramp, which cost the simulator about ten time points
+* at every clock edge.
 xd1     dr     cka    VSS    VSS    sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 xd2     dr     cka    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 xrp     dr     dc     VSS    rhigh  w=0.5u l=15u  b=0  $ 45 kohm
 xcp     dc     VSS    cap_cmim  w=5.8u l=5.8u  $ 50 fF
-xd3     q1     dc     VSS    VSS    sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xd4     q1     dc     VOUT   VOUT   sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u  $ threshold near VOUT/2
+xd3     q1     dc     VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+xd4     q1     dc     VOUT   VOUT   sg13_lv_pmos w=1.2u  l=1u    ng=1 as=0.408p  ad=0.408p  ps=3.08u   pd=3.08u  $ threshold near VOUT/2, equal pulses at both edges
 xd5     q2     q1     VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u  $ about 0.5 ns a stage
 xd6     q2     q1     VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-xd7     q3     q2     VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xd8     q3     q2     VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-xd9     q4     q3     VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xd10    q4     q3     VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-xd11    dly    q4     VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xd12    dly    q4     VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
-xd13    dlyb   dly    VSS    VSS    sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
-xd14    dlyb   dly    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+xd7     dly    q2     VSS    VSS    sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+xd8     dly    q2     VOUT   VOUT   sg13_lv_pmos w=0.6u  l=1u    ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
+xd9     dlyb   dly    VSS    VSS    sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+xd10    dlyb   dly    VOUT   VOUT   sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u
 
 * Pulse is cka xor dly, buffered
 xg1     pn     cka    g1     VSS    sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u  $ two in series
