@@ -166,7 +166,9 @@ specification's ranges are not all run yet.
      - ss_cold, ff_hot
      - CLKP 5.67 and 5.78 ns, 3.62 and 3.75 ns; FIRE_HV settled 11.37 and
        9.11 ns, earliest 8.78 and 6.41 ns; static 0.72 and 2.26 uA
-     - met, but the CLKP width at ss_cold is 0.2 ns under its ceiling
+     - static current over 2 uA at ff_hot, and the CLKP width at ss_cold
+       0.2 ns under its ceiling (all five corners after e4ce173 in
+       section 7)
    * - sup_release
      - ss_cold
      - V_on 0.978 V up and 0.953 V down, release 45.0 ns
@@ -368,3 +370,80 @@ on 12faa29.
      - +4.25 mV
      - 1.1926 V, 1.2299 V
      - met
+
+7 Level shifter with the compensated guard tap
+==============================================
+
+The level shifter's overvoltage tap was compensated and its strobe delay
+chain shortened (commit e4ce173). Its benches were run at all five corners
+with ``signoff sim`` on that netlist, outside CI. The table gives the
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - CLKP at rising, falling CLK (ns)
+     - 4.67, 4.47
+     - 5.78, 5.56
+     - 5.23, 5.22
+     - 3.69, 3.67
+     - 4.03, 3.73
+   * - FIRE_HV settled, earliest (ns)
+     - 10.18, 7.90
+     - 11.53, 9.25
+     - 13.33, 9.97
+     - 9.48, 6.90
+     - 7.90, 6.24
+   * - Static current (uA)
+     - 1.20
+     - 0.72
+     - 1.05
+     - 2.25
+     - 1.51
+   * - Guard level (V)
+     - 1.443
+     - 1.447
+     - 1.447
+     - 1.439
+     - 1.438
+   * - Guard delay on 0.7 V/us (ns)
+     - 50.1
+     - 60.4
+     - 61.7
+     - 39.6
+     - 38.6
+   * - V_on up, down (V)
+     - 0.979, 0.955
+     - 0.978, 0.953
+     - 0.980, 0.953
+     - 0.981, 0.956
+     - 0.978, 0.956
+   * - Release delay (ns)
+     - 37.8
+     - 45.0
+     - 44.9
+     - 30.6
+     - 30.5
+   * - fire_timing errors in 32 edges, earliest FIRE_HV (ns)
+     - 0, 7.86
+     - 0, 9.17
+     - 0, 9.93
+     - 0, 6.89
+     - 0, 6.21
+   * - force at 3.6 V, no load, highest VOUT (V)
+     - 1.4763
+     - 1.4794
+     - 1.4864
+     - 1.4676
+     - 1.4675
+
+Every figure meets its budget but the static current at ff_hot, 0.25 uA over
+2 uA as before the change (2.26 uA). The guard's delay is now mostly the
+overvoltage comparator's, which runs on 0.2 uA.

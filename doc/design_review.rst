@@ -332,9 +332,18 @@ state in the project now.
        instances in place of forty, conv runs start near the trip and size
        themselves from the packet, startup stops 0.6 us after VOUT reaches
        1.14 V, and step starts its load steps 0.3 us earlier.
-     - The README's cost table and ``ci_time`` in ``signoff/pending``, from a
-       clean ``.ci/run`` under GNU time. The comparison at tt is in the
-       design failures.
+     - Open. The clean ``.ci/run`` of e4ce173 under GNU time took 383.5 CPU
+       minutes and 57.0 minutes on 8 cores, the longest run 17.8 minutes, on
+       a machine about 1.8 times slower than the one of 115463b (the offset
+       bench took 14.7 against 8.0 run-minutes). A skip edge at tt costs 177
+       accepted time points and a fire edge 509. The README's cost table and
+       ``ci_time`` in ``signoff/pending``. Comparison at tt against the
+       benches and design of 115463b, both records measured the same way:
+       1 mA 1.19956 against 1.19962 V, 21.63 against 21.60 mV, 65.05
+       against 65.05 %; 0.1 mA 1.20875 against 1.20864 V, 20.39 against
+       20.14 mV, 57.17 against 56.95 % (0.22 point, just over the 0.2 aimed
+       at, where the two intervals of either record differ by up to
+       1.3 points).
    * - DC4
      - With firing forced at 3.6 V and no load, VOUT passed the guard level
        by 39 to 82 mV, up to 1.5254 V at ss_cold.

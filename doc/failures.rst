@@ -335,10 +335,16 @@ kept when the fix lands, so the same slip is not made twice.
    * - With firing forced at 3.6 V and no load, VOUT reached 1.5034 V at tt,
        1.5254 V at ss_cold and 1.5102 V at ss_hot (row force_noload_guard,
        CI run of 03e8447), although the guard level is 1.44 V.
-     - Not traced. VOUT climbs about 0.7 V/us there, and the guard path (a
-       0.2 uA comparator and the up-shifter) lets firing go on past its
-       level; its delay was not measured.
-     - Open, listed in ``signoff/pending``.
+     - VOUT climbs about 0.7 V/us there. ``ov_guard``, extended to time the
+       path on that ramp, showed the overvoltage tap about 60 ns behind
+       VOUT, held back by the bodies of its 1.3 Mohm rhigh units, ahead of
+       the comparator's own delay.
+     - The tap is compensated with cap_cmim (440 fF across the top unit,
+       150 fF to ground, trimmed because the lower units and the comparator
+       gate also load the tap), and the top unit was retrimmed to keep the
+       level at 1.44 V. The guard delay fell to 38.6 to 61.7 ns and the
+       highest VOUT to 1.4675 to 1.4864 V at the five corners (``signoff
+       sim`` on the level shifter of e4ce173, outside CI).
    * - Cheaper skip edges tried in the level shifter and the simulator, and
        not kept.
      - The strobe pulse's delay from an RC alone, without its four
@@ -406,3 +412,27 @@ kept when the fix lands, so the same slip is not made twice.
      - reltol stays 1e-4 and the cap 1 ns. The level shifter's clock path is
        the place to cut. Single ngspice runs of decks that ``signoff sim``
        wrote, on 12faa29 and its working tree, outside CI.
+
+   * - The level shifter's strobe delay sensed its RC node with a
+       short-channel inverter, which switched sharply on the slow ramp and
+       cost about ten time points at every clock edge.
+     - A slow ramp into a fast, high-gain inverter forces the simulator
+       through its switching point in small steps.
+     - The sense inverter is long-channel (1 um) and the chain after it is
+       two long-channel stages shorter, keeping CLKP 3.7 to 5.8 ns at the
+       five corners and FIRE_HV no sooner than 6.2 ns after an edge
+       (e4ce173).
+   * - FIRE_HV changed 5.52 ns after the edge at ff_cold in lvlsh_pulse
+       (5.50 ns in fire_timing), against 6 ns or more, unnoticed because the
+       block results held only ss_cold and ff_hot.
+     - The up-shifter's delay stages were sized at tt and the fast corners
+       checked at ff_hot alone.
+     - The five delay stages are 1.1 um long in place of 1 um: 6.24 and
+       6.21 ns at ff_cold, with ss_cold still settled by 11.5 ns against
+       18 ns (e4ce173).
+   * - The level shifter draws 2.25 uA static at ff_hot against 2 uA, which
+       the block results had marked met.
+     - rhigh is at its lowest at ff_hot: bias 0.34 uA, supervisor 1.0 uA,
+       overvoltage comparator 0.34 uA, tap 0.47 uA and 0.11 uA of leakage.
+     - Not mended. A higher tap resistance would cost the compensated tap
+       its accuracy, and the comparator's bias sets the guard delay.

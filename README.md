@@ -51,7 +51,7 @@ The blocks are listed in the table below.
 ## 2 Results
 
 The figures below come from one `signoff run` of the whole configuration in
-CI (`.ci/run`) on a clean clone of commit 03e8447. The power stage runs as
+CI (`.ci/run`) on a clean clone of commit e4ce173. The power stage runs as
 its capacitance-only extraction from the drawn layout (`make layout`), and
 the other blocks as schematics with junction areas and estimated wire loads.
 Rows that are not met, or that could not be measured, are listed in
@@ -61,53 +61,70 @@ The rows of the specification are summarised in the table below.
 
 | Row | Limit | Figure (power stage extracted) | Status |
 |---|---|---|---|
-| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.1997 V | met |
-| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.2004 to 1.2127 V in 19 of 20 runs | open: the ss_cold run at 3.6 V and 0.1 mA is too short for two whole intervals |
-| ripple (same runs) | 80 mV or less | 12.9 to 30.7 mV in 19 of 20 runs | open: the same run |
-| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.2 (ss_hot) to 61.4 % (ff_cold) | met |
+| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.1996 V | met |
+| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1998 to 1.2125 V in all 20 runs | met |
+| ripple (same runs) | 80 mV or less | 12.8 to 31.4 mV | met |
+| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.2 (ss_hot) to 60.9 % (ff_cold) | met |
 | force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.2128 V (ss_hot) to 1.2610 V (ff_cold) | met |
 | startup_time (1.2 kohm) | 10 us or less | 1.14 to 1.63 us | met |
-| startup_peak | 1.32 V or less | 1.2249 to 1.2563 V | met |
-| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | -12.13 to +12.08 mV at ff_hot (sigma 4.03 mV), 2.51 to 3.19 mV sigma elsewhere | met, every sample finished |
-| iq_noload (tt) | 50 uA or less | 10.86 uA over one fire interval | met |
-| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1854 to 1.2260 V | met |
+| startup_peak | 1.32 V or less | 1.2249 to 1.2539 V | met |
+| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | -12.85 to +11.92 mV at ff_hot (sigma 4.13 mV), 2.38 to 3.17 mV sigma elsewhere | met |
+| iq_noload (tt) | 50 uA or less | 10.74 uA over one fire interval | met |
+| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1850 to 1.2260 V | met |
 | model_err, ctrl_bench, ctrl_reset, flow rows | see specification | not built yet | open |
-| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 68.57 % | met (stretch) |
+| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 69.51 % | met (stretch) |
 | model_yield (stretch) | 99.7 % or more | not built yet | open |
 
 The project's own rows, unlocked, are below.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup_time_vin_* and startup_peak_vin_* (the other input voltage at each corner) | 10 us, 1.32 V | 1.17 to 1.50 us, peaks 1.2240 to 1.2680 V | met |
-| force_noload_guard (3.6 V, no load, forced) | 1.5 V or less | 1.4821 V (ff_hot) to 1.5254 V (ss_cold) | open: missed at tt, ss_cold and ss_hot |
+| startup_time_vin_* and startup_peak_vin_* (the other input voltage at each corner) | 10 us, 1.32 V | 1.17 to 1.50 us, peaks 1.2171 to 1.2559 V | met |
+| force_noload_guard (3.6 V, no load, forced) | 1.5 V or less | 1.4676 V (ff_hot) to 1.4864 V (ss_hot) | met |
 
 At 1 mA the converter fires one phase pair every few clock edges, in bursts of
 one fire at 3.6 V and of two or three at 3.0 V. conv also prints VOUT at the
-comparator's sample after each burst and at the burst's peak: 91.6 to 99.7 %
-of a burst has landed by the next sample at 1 mA. The drawn power stage
-(`doc/power_layout.png`) measures 577 x 286 um (0.165 mm2 with its flying
-capacitors); the output capacitor and the rest are not drawn yet.
+comparator's sample after each burst and at the burst's peak: 88.1 to 99.7 %
+of a burst has landed by the next sample at 1 mA. Efficiency is measured
+between equal levels of VOUT just before two fires, so it no longer moves by
+a point with the window's start (design failures, section 5).
+
+The converter's area is given by block in the table below, from `make area`
+on 12faa29. Only the power stage is drawn
+(`doc/power_layout.png`, 577 x 286 um with its flying capacitors).
+
+| Block | Area | Source |
+|---|---|---|
+| power | 0.165 mm2 | drawn (signoff's figure) |
+| cout | 0.996 mm2 | estimated, 240 hv MOS cells under MIM |
+| divider, lvlsh, cmp, ctrl, phasegen | 0.009 mm2 | estimated |
+| converter | 1.170 mm2 | against 1 mm2 in the plan |
 
 The cost of that run is given by bench in the table below, as the minutes
-from each run's start to its log's end, summed over the bench's runs.
+from each run's start to its log's end, summed over the bench's runs. With
+one run a core and nothing else on the machine, these are CPU minutes.
 
 | Bench | Runs | Run-minutes | Longest run |
 |---|---|---|---|
-| conv | 21 | 227.3 | 16.5 min (ff_cold, 3.6 V, 0.1 mA) |
-| startup | 11 | 143.6 | 21.5 min (ss_cold) |
-| step | 5 | 85.3 | 19.9 min (ss_cold) |
-| force | 10 | 58.6 | 7.9 min (ss_cold, 3.0 V, 2 mA) |
-| iq | 1 | 21.0 | 21.0 min |
-| cmpofs | 200 | 16.3 | 0.1 min |
+| conv | 21 | 134.1 | 10.7 min (ff_cold, 3.6 V, 0.1 mA) |
+| startup | 11 | 106.0 | 17.8 min (ss_cold) |
+| step | 5 | 63.4 | 14.0 min (ss_hot) |
+| force | 10 | 48.7 | 6.8 min (ss_cold, 3.0 V, 2 mA) |
+| iq | 1 | 16.2 | 16.2 min |
+| cmpofs | 200 | 14.7 | 0.1 min |
 
-The spec check took 75.0 minutes and 552 run-minutes on 8 cores, against the
-aim of 30 minutes, 200 CPU minutes and 10 minutes a run (`ci_time` in
-`signoff/pending`). Against the run of 0b2dbda (524 run-minutes) it carries
-six more start-up runs and five forced runs at no load, the extracted power
-stage (162 transistors in place of 84), and no run stopped early. A skip
-edge of the converter costs about 167 accepted time points at tt, against
-213 before the toggle stage was rebuilt (design failures, section 1).
+The whole `.ci/run` took 57.0 minutes on 8 cores and 383.5 CPU minutes (user
+plus system time from GNU time, empty HOME, nothing else on the machine),
+against 200 CPU minutes and 10 minutes a run (`ci_time` in
+`signoff/pending`). The offset bench, which no change touched but for the
+divider's fewer resistor instances, took 14.7 run-minutes here against 8.0 in
+the clean run of 115463b (250 CPU minutes, Review of the drawn core, "What
+the clean run measured"), so this machine reads about 1.8 times slower than
+that one. At tt a skip edge of the converter
+costs 177 accepted time points and a fire edge 509 (188 and 455 in 115463b),
+and a skip edge of the no-load run 140. The converter deck holds 382
+transistors, 13 rhigh and 63 cap_cmim instances, against 456, 48 and 61
+before the merged extraction and the five-unit divider.
 
 ## 3 Use
 
