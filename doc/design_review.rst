@@ -337,13 +337,15 @@ state in the project now.
        a machine about 1.8 times slower than the one of 115463b (the offset
        bench took 14.7 against 8.0 run-minutes). A skip edge at tt costs 177
        accepted time points and a fire edge 509. The README's cost table and
-       ``ci_time`` in ``signoff/pending``. Comparison at tt against the
-       benches and design of 115463b, both records measured the same way:
-       1 mA 1.19956 against 1.19962 V, 21.63 against 21.60 mV, 65.05
-       against 65.05 %; 0.1 mA 1.20875 against 1.20864 V, 20.39 against
-       20.14 mV, 57.17 against 56.95 % (0.22 point, just over the 0.2 aimed
-       at, where the two intervals of either record differ by up to
-       1.3 points).
+       ``ci_time`` in ``signoff/pending``. Comparison at tt, 3.3 V against
+       ``signoff sim`` runs of 115463b, every record measured by the
+       convmeas of a4a249e: at 1 mA the CI run of e4ce173 reads 1.19957
+       against 1.19962 V, 21.62 against 21.60 mV and 65.05 against 65.05 %;
+       at 0.1 mA a run of the new benches with the merged extraction and the
+       five-unit divider, before its capacitor retrim, reads 1.20875 against
+       1.20864 V, 20.39 against 20.14 mV and 57.17 against 56.95 % (0.22
+       point, just over the 0.2 aimed at, where the two intervals of the
+       older record alone differ by 1.3 points).
    * - DC4
      - With firing forced at 3.6 V and no load, VOUT passed the guard level
        by 39 to 82 mV, up to 1.5254 V at ss_cold.
