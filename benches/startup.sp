@@ -12,10 +12,10 @@ RLOAD   vout     0        1.2k
 
 .save v(vout)
 * VIN ramps up over 1 us. The run stops 0.6 us after VOUT first reaches
-* 1.14 V, or at 4 us if it never does. The peak of the handover came 111 to
-* 285 ns after that crossing at tt, ss_cold and ff_cold, and every later
-* maximum up to 1.2 us after it was lower (runs of the working tree after
-* 115463b, outside CI).
+* 1.14 V, or at 4 us if it never does. The peak of the handover came 104 to
+* 307 ns after that crossing at the five corners (CI run of e4ce173), and
+* every later maximum up to 1.2 us after it was lower at tt, ss_cold and
+* ff_cold (runs of the working tree after 115463b, outside CI).
 * Steps are capped at 1 ns. With 5 ns steps between clock edges some runs
 * stopped at the start of a clock ramp (design failures, section 5).
 .tran 1n 4u 0 1n

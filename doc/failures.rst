@@ -395,7 +395,9 @@ kept when the fix lands, so the same slip is not made twice.
        ``stop when`` and ``resume``). The peak came 111, 162 and 285 ns
        after that crossing at ff_cold, tt and ss_cold, and every later
        maximum up to 1.2 us after it was lower (``signoff sim`` on the
-       working tree after 115463b, outside CI).
+       working tree after 115463b, outside CI); at the five corners of the
+       CI run of e4ce173 it came 104 to 307 ns after. The run at ss_cold
+       still took 17.8 minutes there, on a slower machine (``ci_time``).
    * - A skip edge still took 188 accepted time points at tt and 1 mA after
        the cuts above (150 at 0.01 mA), against 100 aimed at. reltol 3e-4
        gave 102 a skip edge and 337 a fire edge at tt and 0.1 mA, but conv

@@ -150,17 +150,18 @@ The other commands are listed in the table below.
 | `make area` | The converter's area by block, drawn or estimated, against 1 mm2 |
 | `make model`, `make flow`, `make datasheet` | Not built yet; each fails with a message |
 
-A conv run starts VOUT one packet below the comparator's trip point, so the
-burst that the initial state fires lifts it just above, and the loop's own
-first fire comes within a few edges. Its length follows from the largest
-charge a fire can move, 2 C (VIN - 2 VOUT), and the load: the window holds ten
-fire intervals where ten fit in 1.6 us, else the largest even count that
-does, and never fewer than two. The deck states this rule once and writes
-the count for the measurement (`scripts/convmeas.py`).
+A conv run starts VOUT 3 mV above the comparator's trip point, and its window
+opens at the first fire after 50 ns, one the loop decides from VOUT drawn
+down to the trip. The window holds ten fire intervals where ten fit in
+1.6 us, else the largest even count that does, and never fewer than two. The
+run lasts for that count plus 1.2 intervals of the largest charge a fire can
+move, 2 C (VIN - 2 VOUT), over the load. The deck states this rule once and
+writes the count and the start for the measurement (`scripts/convmeas.py`),
+which takes its window between equal levels of VOUT just before two fires.
 
 CI (`.ci/run`) installs what it needs, checks the tools, calls `make test` and
 prints `signoff/pending`. Other runs are cut to what their rows read: the
-offset bench finds each trip in eight strobes, startup stops 1.2 us after
+offset bench finds each trip in eight strobes, startup stops 0.6 us after
 VOUT first reaches 1.14 V, force measures from 0.5 to 1 us and iq ends after
 its second fire. The converter benches cap the time step at 1 ns.
 `doc/failures.rst` gives the check of each cut and the tolerance changes that
