@@ -71,12 +71,12 @@ def netlist_area(path, cells):
         if head == ".ends":
             name = None
             continue
-        if name is None or head[0] not in "xc":
+        if name is None or head[0] != "x":
             continue
         params = dict(word.lower().split("=", 1) for word in words if "=" in word)
         model = next((word for word in words[1:] if "=" not in word and
                       (word.startswith("sg13") or word in ("rhigh", "cap_cmim"))), None)
-        if head[0] == "c" or model is None:
+        if model is None:
             continue
         try:
             count = number(params.get("m", "1"))
@@ -101,7 +101,8 @@ def netlist_area(path, cells):
 
 def drawn_area(report, cell):
     try:
-        data = json.load(open(report))
+        with open(report) as handle:
+            data = json.load(handle)
     except (OSError, ValueError) as error:
         raise AreaError(f"cannot read {report}: {error}") from error
     figures = data.get("figures", {})
@@ -109,8 +110,6 @@ def drawn_area(report, cell):
     if key not in figures:
         raise AreaError(f"{report}: no figure {key}")
     value = figures[key]
-    if isinstance(value, dict):
-        value = value.get("value")
     if not isinstance(value, (int, float)) or value <= 0:
         raise AreaError(f"{report}: {key} is {value!r}")
     return float(value)
