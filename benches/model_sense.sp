@@ -58,7 +58,7 @@ ICAP    0        vc       pwl(0 0 100n 0 100.5n 1m 200.5n 1m 201n 0)
 
 .ic v(acc)=0 v(vc)=1.19
 .save v(acc) v(xctrl.low_last) i(vmsup) v(vc)
-.tran 0.1n 430n 0 1n
+.tran 0.1n 430n 0 0.5n
 
 .control
 run

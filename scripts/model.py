@@ -24,6 +24,8 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 VTRIP = 0.96 * 5 / 4
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 MODEL_SOURCES = ("rtl/ctrl.sv", "model/cuyama.sv", "model/model_run.sv")
+DRAW_SOURCES = ("rtl/ctrl.sv", "model/cuyama.sv", "model/model_draw.sv")
+WINDOW = (1.14, 1.26)
 
 
 class ModelError(Exception):
@@ -180,6 +182,99 @@ def transistor_conv(work, header, netlist, iload):
     return need(figures(result.stdout), ("vout_mean", "ripple_mv", "eff_pct"), "convmeas")
 
 
+# ---- Spreads ----
+
+def mismatch_header(header, work, seed):
+    """The corner's header with the kit's mismatch libraries and a seed."""
+    with open(header) as handle:
+        lines = handle.read().splitlines()
+    out = []
+    for line in lines:
+        match = re.match(r"^(\.lib\s+\S+corner(MOSlv|MOShv|RES|CAP)\.lib\s+)(\S+)$", line)
+        if match and not match.group(3).endswith("_mismatch"):
+            line = match.group(1) + match.group(3) + "_mismatch"
+        line = re.sub(r"seed=\d+", f"seed={seed}", line)
+        out.append(line)
+    if not any("seed=" in line for line in out):
+        out.append(f".option seed={seed}")
+    path = os.path.join(work, f"header_{seed}.spice")
+    os.makedirs(work, exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+    return path
+
+
+def spread(values):
+    if len(values) < 2:
+        raise ModelError("a spread needs two samples or more")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def sampled_spreads(work, header, netlist, vdd, offset_samples, stage_samples):
+    offsets, cflys, routs = [], [], []
+    for seed in range(1, offset_samples + 1):
+        sample = mismatch_header(header, os.path.join(work, "headers"), seed)
+        text, log = run_spice("benches/model_sense.sp", os.path.join(work, f"sense_{seed}"),
+                              sample, netlist)
+        offsets.append(need(figures(text), ("offset_vfb",), log)["offset_vfb"])
+    for seed in range(1, stage_samples + 1):
+        sample = mismatch_header(header, os.path.join(work, "headers"), seed)
+        text, log = run_spice("benches/model_stage.sp", os.path.join(work, f"stage_{seed}"),
+                              sample, netlist)
+        stage = need(figures(text), ("q_fire", "tau"), log)
+        cfly = stage["q_fire"] / (2.0 * (vdd - 2.0 * VTRIP))
+        cflys.append(cfly)
+        routs.append(stage["tau"] / cfly)
+    return {"OFFSET": spread(offsets), "CFLY": spread(cflys), "ROUT": spread(routs)}
+
+
+def draws(nominal, sigmas, count, seed):
+    generator = random.Random(seed)
+    sets = []
+    for _ in range(count):
+        drawn = dict(nominal)
+        for name, sigma in sigmas.items():
+            drawn[name] = generator.gauss(nominal[name], sigma)
+        sets.append(drawn)
+    return sets
+
+
+def draw_top(sets, vdd, path):
+    lines = ["`timescale 1ns / 1ps", "", "module model_mc;", "",
+             "    logic clk = 1'b0;", "", "    always #25 clk = ~clk;", ""]
+    for index, drawn in enumerate(sets):
+        settings = ", ".join(f".{key}({value:.9g})" for key, value in drawn.items())
+        lines.append(f"    model_draw #(.INDEX({index}), .VIN({vdd}), {settings}) draw{index} (.clk(clk));")
+    lines += ["", "    initial begin", "        #(1000.0 + 4 * 1000.0 + 10.0);", "        $finish;",
+              "    end", "", "endmodule"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_draws(work, sets, vdd):
+    os.makedirs(work, exist_ok=True)
+    top = os.path.join(work, "model_mc.sv")
+    draw_top(sets, vdd, top)
+    binary = os.path.join(work, "model_mc.vvp")
+    command = ["iverilog", "-g2012", "-o", binary]
+    command += [os.path.join(ROOT, source) for source in DRAW_SOURCES] + [top]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", binary], cwd=work, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"vvp failed: {result.stderr.strip()}")
+    extremes = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^draw (\d+) vmin (\S+) vmax (\S+)$", line)
+        if match:
+            extremes[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if sorted(extremes) != list(range(len(sets))):
+        raise ModelError(f"the model run reported {len(extremes)} of {len(sets)} draws")
+    return [extremes[index] for index in range(len(sets))]
+
+
 # ---- Commands ----
 
 def environment():
@@ -214,14 +309,80 @@ def compare(args):
     print(f"err_mv = {abs(model['vout_mean'] - transistors['vout_mean']) * 1000:.3f}")
 
 
+def monte_carlo(args):
+    env = environment()
+    vdd = float(env["vdd"])
+    work = env["dir"]
+    nominal = block_parameters(os.path.join(work, "blocks"), env["header"], env["netlist"], vdd)
+    sigmas = sampled_spreads(os.path.join(work, "spreads"), env["header"], env["netlist"], vdd,
+                             args.offset_samples, args.stage_samples)
+    sets = draws(nominal, sigmas, args.draws, args.seed)
+    extremes = run_draws(os.path.join(work, "draws"), sets, vdd)
+    inside = sum(1 for low, high in extremes if WINDOW[0] <= low and high <= WINDOW[1])
+    for name, sigma in sigmas.items():
+        print(f"sigma_{name.lower()} = {sigma:.6g}")
+    print(f"draws = {len(extremes)}")
+    print(f"vout_lowest = {min(low for low, _ in extremes):.6f}")
+    print(f"vout_highest = {max(high for _, high in extremes):.6f}")
+    print(f"yield_pct = {100.0 * inside / len(extremes):.2f}")
+
+
+LOADS = (10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3, 1.5e-3, 2e-3)
+INPUTS = (3.0, 3.3, 3.6)
+
+
+def records(args):
+    with open(args.params) as handle:
+        params = json.load(handle)
+    work = args.out
+    os.makedirs(work, exist_ok=True)
+    binary = compile_model(work, params)
+
+    # Load sweep: the window holds about 100 fire intervals at each load
+    with open(os.path.join(work, "load_sweep.csv"), "w") as handle:
+        handle.write("vin,iload,vout_mean,vout_min,vout_max,ripple_mv,iin_ua,eff_pct,fires\n")
+        for vin in INPUTS:
+            for iload in LOADS:
+                interval_us = 2 * params["CFLY"] * (vin - 2 * VTRIP) / iload * 1e6
+                settle = max(5.0, 5 * interval_us)
+                stop = settle + max(20.0, 100 * interval_us)
+                result = run_model(binary, work, vin=vin, iload=iload, settle_us=settle,
+                                   stop_us=stop)
+                handle.write(f"{vin},{iload},{result['vout_mean']:.6f},{result['vout_min']:.6f},"
+                             f"{result['vout_max']:.6f},{result['ripple_mv']:.3f},"
+                             f"{result['iin_ua']:.4f},{result['eff_pct']:.3f},"
+                             f"{int(result['fires'])}\n")
+                print(f"sweep vin={vin} iload={iload:g}: vout_mean {result['vout_mean']:.4f} V, "
+                      f"ripple {result['ripple_mv']:.1f} mV, eff {result['eff_pct']:.2f} %")
+
+    # Load steps, 0.1 to 1 mA every 100 us over 1 ms, and a line step
+    for name, settings in (
+            ("load_steps", dict(vin=3.3, iload=1e-4, iload_step=1e-3, load_us=100,
+                                settle_us=1, stop_us=1000, trace_ns=20)),
+            ("line_steps", dict(vin=3.0, vin_step=3.6, iload=1e-3, line_us=10,
+                                settle_us=1, stop_us=60, trace_ns=2))):
+        result = run_model(binary, work, **settings)
+        os.replace(os.path.join(work, "model_trace.csv"), os.path.join(work, f"{name}.csv"))
+        print(f"{name}: vout_min {result['vout_min']:.4f} V, vout_max {result['vout_max']:.4f} V, "
+              f"mean {result['vout_mean']:.4f} V")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("compare", help="model against the transistors at 1 mA")
     bench.add_argument("--iload", type=float, default=1e-3)
+    mc = commands.add_parser("mc", help="model Monte Carlo over the block runs' spreads")
+    mc.add_argument("--draws", type=int, default=1000)
+    mc.add_argument("--seed", type=int, default=1)
+    mc.add_argument("--offset-samples", type=int, default=8)
+    mc.add_argument("--stage-samples", type=int, default=4)
+    long_runs = commands.add_parser("records", help="long model records from a bench's parameters")
+    long_runs.add_argument("--params", required=True, help="params.json of a model bench run")
+    long_runs.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        {"compare": compare}[args.command](args)
+        {"compare": compare, "mc": monte_carlo, "records": records}[args.command](args)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
