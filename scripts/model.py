@@ -376,7 +376,7 @@ def main(argv=None):
     mc.add_argument("--draws", type=int, default=1000)
     mc.add_argument("--seed", type=int, default=1)
     mc.add_argument("--offset-samples", type=int, default=8)
-    mc.add_argument("--stage-samples", type=int, default=4)
+    mc.add_argument("--stage-samples", type=int, default=3)
     long_runs = commands.add_parser("records", help="long model records from a bench's parameters")
     long_runs.add_argument("--params", required=True, help="params.json of a model bench run")
     long_runs.add_argument("--out", required=True)
