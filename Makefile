@@ -16,7 +16,7 @@ BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
                  brownout
 
 .PHONY: all ctrl ctrl-update typ corners mc blocks test unit signoff pending \
-        crossings layout layout-plot area model model-mc flow datasheet $(BLOCK_BENCHES) clean
+        crossings layout layout-plot area model model-mc ctrl-tb flow datasheet $(BLOCK_BENCHES) clean
 
 all: ctrl
 
@@ -124,12 +124,19 @@ pending:
 model: $(SIM_INPUTS)
 	mkdir -p build/model
 	$(SIM) model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out build/model/compare \
-	    | grep -v '^Not a sign-off' | tee build/model/compare.txt
+	    > build/model/compare.txt
+	cat build/model/compare.txt
 	$(PYTHON) scripts/model.py records --params build/model/compare/spec/model/tt/params.json \
-	    --out build/model/records | tee build/model/records.txt
+	    --out build/model/records > build/model/records.txt
+	cat build/model/records.txt
 
 model-mc: $(SIM_INPUTS)
 	$(SIM) model_mc --corner ss_cold,ss_hot --at vdd=3.0 -j 2 --out build/model/mc
+
+# ---- Controller logic bench ----
+
+ctrl-tb:
+	bash scripts/ctrl_tb.sh build/ctrl_tb
 
 # ---- Parts not built yet ----
 

@@ -3,15 +3,16 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// Defaults are the block runs of the model bench at tt.
 module cuyama_model #(
-    parameter real CFLY    = 60e-12,   // flying capacitance of one unit, F
-    parameter real ROUT    = 45.0,     // one unit's charge loop, two switches, ohm
-    parameter real LANDED  = 0.95,     // share of a fire landed at the next sample
+    parameter real CFLY    = 60.2e-12, // flying capacitance of one unit, F
+    parameter real ROUT    = 71.0,     // one unit's charge loop, two switches, ohm
+    parameter real LANDED  = 0.989,    // share of a fire landed at the next sample
     parameter real OFFSET  = 0.0,      // comparator trip at VFB less VREF, V
-    parameter real COUT    = 5.3e-9,   // output capacitor, F
-    parameter real QDRIVE  = 4e-12,    // VIN charge a fire beyond Q1/2, C
-    parameter real IQ_VIN  = 3e-6,     // static draw from VIN, A
-    parameter real IQ_VOUT = 8e-6,     // converter's own draw from VOUT, A
+    parameter real COUT    = 5.35e-9,  // output capacitor, F
+    parameter real QDRIVE  = 5.4e-12,  // VIN charge a fire beyond Q1/2, C
+    parameter real IQ_VIN  = 4.5e-6,   // static draw from VIN, A
+    parameter real IQ_VOUT = 9.4e-6,   // converter's own draw from VOUT, A
     parameter real V_ON    = 0.95,     // supervisor release, V
     parameter real V_HYST  = 0.03,     // supervisor hysteresis, V
     parameter real V_GUARD = 1.44,     // overvoltage guard on FIRE_HV, V

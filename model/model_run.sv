@@ -6,14 +6,14 @@
 module model_run;
 
     // ---- Block figures (set with iverilog -P) ----
-    parameter real CFLY    = 60e-12;
-    parameter real ROUT    = 45.0;
-    parameter real LANDED  = 0.95;
+    parameter real CFLY    = 60.2e-12;
+    parameter real ROUT    = 71.0;
+    parameter real LANDED  = 0.989;
     parameter real OFFSET  = 0.0;
-    parameter real COUT    = 5.3e-9;
-    parameter real QDRIVE  = 4e-12;
-    parameter real IQ_VIN  = 3e-6;
-    parameter real IQ_VOUT = 8e-6;
+    parameter real COUT    = 5.35e-9;
+    parameter real QDRIVE  = 5.4e-12;
+    parameter real IQ_VIN  = 4.5e-6;
+    parameter real IQ_VOUT = 9.4e-6;
     parameter real V_START = 1.203;
 
     real  vin;
