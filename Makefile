@@ -138,9 +138,15 @@ model-mc: $(SIM_INPUTS)
 ctrl-tb:
 	bash scripts/ctrl_tb.sh build/ctrl_tb
 
+# ---- Controller place and route ----
+
+# Synthesises rtl/ctrl.sv itself, so it needs nothing built first.
+flow:
+	bash flow/run.sh build/flow
+
 # ---- Parts not built yet ----
 
-flow datasheet:
+datasheet:
 	@echo "make $@: this part of the converter is not built yet (see signoff/pending)" >&2
 	@exit 1
 
