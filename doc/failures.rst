@@ -438,3 +438,47 @@ kept when the fix lands, so the same slip is not made twice.
        overvoltage comparator 0.34 uA, tap 0.47 uA and 0.11 uA of leakage.
      - Not mended. A higher tap resistance would cost the compensated tap
        its accuracy, and the comparator's bias sets the guard delay.
+
+6 Model, controller bench and flow
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The model's comparator block run stopped with "timestep too small"
+       on VFB at 60.5 ns, in the fourth mismatch sample at ss_cold.
+     - The stop fell at the start of the second strobe, after a quiet
+       stretch that the 1 ns step cap allowed, with VFB fed through 1 kohm
+       into 5 pF.
+     - The block run caps the step at 0.5 ns. All eight offset samples then
+       finished at both slow corners.
+   * - The controller bench would have taken about 7 CPU minutes for 200,000
+       edges at the model's 0.1 ns integration step.
+     - Every step of the model is one Icarus event for each real variable.
+     - The bench runs the model at a 1 ns step. At 1 mA and 0.1 mA the mean
+       output moved by less than 0.1 mV and the fire count was the same.
+       A whole-nanosecond step also keeps RSTN from moving at the same
+       instant as a CLKP fall.
+   * - The reset test's gate-level netlist was missing in a first try.
+     - The compiler's output was piped into ``head``, which ended iverilog
+       before it wrote its output file.
+     - Compiler output goes to log files.
+   * - The flow stopped at floorplan with PDN-0185 for 40 and 50 um cores.
+     - The stock power grid places a pair of TopMetal1 straps that need a
+       core of at least 53.6 um.
+     - A 60 um core in a 95 um die.
+   * - Edits to the flow's settings did not rerun the flow.
+     - The stock makefile tracks only the RTL, the SDC and the Liberty
+       files.
+     - Each set of flow inputs runs in its own folder, named by a hash of
+       the inputs.
+   * - After global routing the clock lost its 4 ns waveform, and the flow's
+       own reports put the CLKP fall at 12.5 ns.
+     - The stock script that rewrites the SDC recreates the clock with its
+       period only.
+     - The SDC is read again after global routing, under a path passed in a
+       variable of the project's own. The final timing reads the SDC itself.
+   * - The flow's setup check warned that FORCE and RSTN had no input delay.
+     - A maximum delay on an unclocked port does not give the path a start.
+     - Both ports get an input delay of 0 as well as their bound.
