@@ -334,7 +334,7 @@ INPUTS = (3.0, 3.3, 3.6)
 def records(args):
     with open(args.params) as handle:
         params = json.load(handle)
-    work = args.out
+    work = os.path.abspath(args.out)
     os.makedirs(work, exist_ok=True)
     binary = compile_model(work, params)
 
