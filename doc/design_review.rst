@@ -111,7 +111,9 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
      - ``conv`` prints the fires per burst, and VOUT at the comparator's
        sample after each burst and at its peak with the share landed
        (vout_sampled, vout_settled, landed_pct), at every corner of the CI
-       run. model_err is not built yet.
+       run. model_err, with the landed share from the model's stage block
+       run, at ss_cold and ss_hot: 0.95 and 0.17 mV (``make model`` on
+       7deebd9, ``doc/model.rst``, section 3).
    * - DR10
      - FORCE fired with no bound, and VOUT settled near 1.79 V at ff_hot,
        3.6 V, 0.1 mA, above the 1.5 V rating of the thin-oxide devices.
@@ -120,9 +122,8 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
        FORCE.
      - Block bench ``ov_guard`` at tt, ss_cold and ff_hot. Project row
        force_noload_guard (force bench, 3.6 V, no load, every corner) in the
-       CI run of 03e8447: 1.4821 V at ff_hot and 1.4989 V at ff_cold, but
-       1.5034, 1.5254 and 1.5102 V at tt, ss_cold and ss_hot, so the guard
-       is not yet enough; listed in ``signoff/pending``.
+       clean CI run of e4ce173: 1.4676 V (ff_hot) to 1.4864 V (ss_hot),
+       met at every corner.
    * - DR11
      - A fixed sampling delay for FIRE_HV cannot hold its window over
        temperature and supply, and a late decision lands one edge late.

@@ -71,9 +71,13 @@ The rows of the specification are summarised in the table below.
 | cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | -12.85 to +11.92 mV at ff_hot (sigma 4.13 mV), 2.38 to 3.17 mV sigma elsewhere | met |
 | iq_noload (tt) | 50 uA or less | 10.74 uA over one fire interval | met |
 | step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1850 to 1.2260 V | met |
-| model_err, ctrl_bench, ctrl_reset, flow rows | see specification | not built yet | open |
+| model_err (model against transistors, 1 mA) | 15 mV or less | 0.17 (ss_hot) to 1.92 mV (tt) | met |
+| ctrl_bench (failures around the model) | 0 | 0 over 192,118 edges | met |
+| ctrl_reset (unknown outputs after reset, RTL and gates) | 0 | 0 | met |
+| flow_drc (routing violations) | 0 | 0 | met |
+| flow_slack_slow, flow_slack_fast (5 % derate) | 0 ns or more | 0.244 ns, 0.072 ns (hold) | met |
 | eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 69.51 % | met (stretch) |
-| model_yield (stretch) | 99.7 % or more | not built yet | open |
+| model_yield (stretch, 3.0 V, slow corners) | 99.7 % or more | 100 % of 1000 draws at ss_cold and ss_hot | met (stretch) |
 
 The project's own rows, unlocked, are below.
 
@@ -148,7 +152,11 @@ The other commands are listed in the table below.
 | `make crossings` | Block benches where the ranges cross (`signoff/crossings.toml`), outside CI |
 | `make layout` | The drawn power stage, `build/layout/power.gds`; `make layout-plot` redraws `doc/power_layout.png` |
 | `make area` | The converter's area by block, drawn or estimated, against 1 mm2 |
-| `make model`, `make flow`, `make datasheet` | Not built yet; each fails with a message |
+| `make model` | The model against the transistors at the five corners, then the model's long records (load sweep, 1 ms of load steps, line steps) in `build/model` |
+| `make model-mc` | The model's 1000-draw Monte Carlo at 3.0 V and the slow corners |
+| `make ctrl-tb` | The controller's bench around the model and its reset test, in Icarus |
+| `make flow` | The controller through the stock OpenROAD flow, routed and timed at the slow and fast corners |
+| `make datasheet` | Not built yet; it fails with a message |
 
 A conv run starts VOUT 3 mV above the comparator's trip point, and its window
 opens at the first fire after 50 ns, one the loop decides from VOUT drawn
@@ -177,14 +185,16 @@ The project needs the tools below on the PATH, and the IHP SG13G2 kit under
 | `signoff` | Sign-off of every row of the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that rows listed in `signoff/pending` are still open. |
 | ngspice 45 | Every bench |
 | Yosys (with read_slang) | Synthesis of the controller |
-| Icarus Verilog | The controller's decision-rule test |
+| Icarus Verilog | The model, the controller's bench and reset test, and its decision-rule test |
 | Python 3 with pytest | Measurement code, netlist writer and their tests |
 | Magic, netgen, KLayout | The drawn power stage, its DRC, LVS and extraction (through `signoff`) and its picture |
-| OpenROAD, Verilator | Checked by CI for the flow and the model, which are not built yet |
+| OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | The controller's place and route and its timing |
+| Verilator | Checked by CI, used by no bench |
 
 ## 5 Status
 
 Every row that is not met and every part that is not built yet is listed in
 `signoff/pending` with its reason. The design review of the plan and its cover
 are in `doc/design_review.rst`, the block bench results in `doc/blocks.rst`,
-and the design failures met so far in `doc/failures.rst`.
+the model in `doc/model.rst`, and the design failures met so far in
+`doc/failures.rst`.
