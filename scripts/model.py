@@ -123,20 +123,26 @@ def block_parameters(work, header, netlist, vdd):
     return parameters(stage, sense, vdd)
 
 
-def parameters(stage, sense, vdd):
+def unit_values(stage, vdd):
+    """One unit's flying capacitance and loop resistance from a stage run."""
     swing = 2.0 * (vdd - 2.0 * VTRIP)
     if swing <= 0:
         raise ModelError(f"input {vdd} V is below twice the trip")
     cfly = stage["q_fire"] / swing
     if not 0 < cfly < 1e-9:
         raise ModelError(f"charge per fire {stage['q_fire']:.4g} C gives C = {cfly:.4g} F")
-    if not 0 < stage["landed"] < 1:
-        raise ModelError(f"landed share {stage['landed']:.4g} is outside 0 to 1")
     if stage["tau"] <= 0:
         raise ModelError(f"packet time constant {stage['tau']:.4g} s is not positive")
+    return cfly, stage["tau"] / cfly
+
+
+def parameters(stage, sense, vdd):
+    cfly, rout = unit_values(stage, vdd)
+    if not 0 < stage["landed"] < 1:
+        raise ModelError(f"landed share {stage['landed']:.4g} is outside 0 to 1")
     return {
         "CFLY": cfly,
-        "ROUT": stage["tau"] / cfly,
+        "ROUT": rout,
         "LANDED": stage["landed"],
         "OFFSET": sense["offset_vfb"],
         "COUT": sense["cout"],
@@ -222,10 +228,9 @@ def sampled_spreads(work, header, netlist, vdd, offset_samples, stage_samples):
         sample = mismatch_header(header, os.path.join(work, "headers"), seed)
         text, log = run_spice("benches/model_stage.sp", os.path.join(work, f"stage_{seed}"),
                               sample, netlist)
-        stage = need(figures(text), ("q_fire", "tau"), log)
-        cfly = stage["q_fire"] / (2.0 * (vdd - 2.0 * VTRIP))
+        cfly, rout = unit_values(need(figures(text), ("q_fire", "tau"), log), vdd)
         cflys.append(cfly)
-        routs.append(stage["tau"] / cfly)
+        routs.append(rout)
     return {"OFFSET": spread(offsets), "CFLY": spread(cflys), "ROUT": spread(routs)}
 
 
