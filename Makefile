@@ -144,11 +144,30 @@ ctrl-tb:
 flow:
 	bash flow/run.sh build/flow
 
-# ---- Parts not built yet ----
+# ---- Datasheet ----
+
+# The plots need matplotlib, which no other target uses, so they run from a
+# venv of their own. The model runs and the sign-off run are made only when
+# they are absent, because they take ten minutes and an hour. signoff run
+# stays off the lines that call $(MAKE), which make -n executes.
+SIGNOFF_RUN   ?= build/signoff/cuyama
+SIGNOFF_LABEL ?= sign-off run in $(SIGNOFF_RUN)
+MODEL_LABEL   ?= make model in build/model
+RECORDS_LABEL ?= $(MODEL_LABEL)
+PLOT_VENV     := build/venv_plot
 
 datasheet:
-	@echo "make $@: this part of the converter is not built yet (see signoff/pending)" >&2
-	@exit 1
+	test -f build/model/compare.txt -a -f build/model/records.txt || $(MAKE) model
+	test -f $(SIGNOFF_RUN)/report.json || $(MAKE) $(SIM_INPUTS)
+	test -f $(SIGNOFF_RUN)/report.json || signoff run $(CONFIG) --out $(SIGNOFF_RUN)
+	$(PLOT_VENV)/bin/python -c 'import matplotlib' 2>/dev/null || \
+	    { python3 -m venv $(PLOT_VENV) && $(PLOT_VENV)/bin/pip install -q matplotlib; }
+	$(PLOT_VENV)/bin/python scripts/datasheet.py \
+	    --run $(SIGNOFF_RUN) --run-label "$(SIGNOFF_LABEL)" \
+	    --compare build/model/compare.txt --compare-run build/model/compare \
+	    --model-label "$(MODEL_LABEL)" \
+	    --records build/model/records --records-log build/model/records.txt \
+	    --records-label "$(RECORDS_LABEL)" --out doc
 
 clean:
 	rm -rf build

@@ -27,7 +27,8 @@ def block_benches():
     return names
 
 
-SIMULATING = ["typ", "corners", "mc", "blocks", "crossings", "model", "model-mc", "signoff", "test"]
+SIMULATING = ["typ", "corners", "mc", "blocks", "crossings", "model", "model-mc", "signoff", "test",
+              "datasheet"]
 
 
 @pytest.fixture(scope="module")

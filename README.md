@@ -156,7 +156,7 @@ The other commands are listed in the table below.
 | `make model-mc` | The model's 1000-draw Monte Carlo at 3.0 V and the slow corners |
 | `make ctrl-tb` | The controller's bench around the model and its reset test, in Icarus |
 | `make flow` | The controller through the stock OpenROAD flow, routed and timed at the slow and fast corners |
-| `make datasheet` | Not built yet; it fails with a message |
+| `make datasheet` | The datasheet's plots and `doc/datasheet_tables.rst` from a sign-off run (`SIGNOFF_RUN`, by default `build/signoff/cuyama`) and the model runs in `build/model`, each made first where it is absent. `SIGNOFF_LABEL`, `MODEL_LABEL` and `RECORDS_LABEL` name the runs on the plots and tables. |
 
 A conv run starts VOUT 3 mV above the comparator's trip point, and its window
 opens at the first fire after 50 ns, one the loop decides from VOUT drawn
@@ -194,7 +194,7 @@ The project needs the tools below on the PATH, and the IHP SG13G2 kit under
 ## 5 Status
 
 Every row that is not met and every part that is not built yet is listed in
-`signoff/pending` with its reason. The design review of the plan and its cover
-are in `doc/design_review.rst`, the block bench results in `doc/blocks.rst`,
-the model in `doc/model.rst`, and the design failures met so far in
-`doc/failures.rst`.
+`signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`. The
+design review of the plan and its cover are in `doc/design_review.rst`, the
+block bench results in `doc/blocks.rst`, the model in `doc/model.rst`, and the
+design failures met so far in `doc/failures.rst`.
