@@ -464,7 +464,7 @@ efficiency 4.5 to 5.2 points higher than the transistors'. The transistors
 fire longer bursts there (section 4), and the output capacitor's series
 resistance and the comparator's recovery are not in the model (Cuyama-Split
 real-number model, section 3). The model's Monte Carlo of
-1000 draws at 3.0 V (``signoff sim`` on 5ddc453) kept every draw within 1.14
+1000 draws at 3.0 V (CI sign-off run of 80fc083) kept every draw within 1.14
 to 1.26 V at ss_cold and ss_hot, from 1.1808 to 1.2268 V (Cuyama-Split
 real-number model, section 4).
 

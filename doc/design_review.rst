@@ -2,9 +2,9 @@
 .. design_review.rst   Review findings of the plan and their cover
 .. ---------------------------------------------------------------------------
 
-=========================
+==========================
 Cuyama-Split design review
-=========================
+==========================
 
 1 Findings
 ==========
@@ -113,7 +113,8 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
        (vout_sampled, vout_settled, landed_pct), at every corner of the CI
        run. model_err, with the landed share from the model's stage block
        run, at ss_cold and ss_hot: 0.95 and 0.17 mV (``make model`` on
-       7deebd9, ``doc/model.rst``, section 3).
+       7deebd9 and the CI sign-off run of 80fc083, Cuyama-Split real-number
+       model, section 3).
    * - DR10
      - FORCE fired with no bound, and VOUT settled near 1.79 V at ff_hot,
        3.6 V, 0.1 mA, above the 1.5 V rating of the thin-oxide devices.
@@ -122,7 +123,7 @@ it. "Not built yet" marks a cover that does not exist in the project so far.
        FORCE.
      - Block bench ``ov_guard`` at tt, ss_cold and ff_hot. Project row
        force_noload_guard (force bench, 3.6 V, no load, every corner) in the
-       clean CI run of e4ce173: 1.4676 V (ff_hot) to 1.4864 V (ss_hot),
+       clean CI runs of e4ce173 and 80fc083: 1.4676 V (ff_hot) to 1.4864 V (ss_hot),
        met at every corner.
    * - DR11
      - A fixed sampling delay for FIRE_HV cannot hold its window over
@@ -159,17 +160,18 @@ Nothing was simulated for them. Each is entered below with its outcome.
      - Release within 100 ns at every corner and both input voltages. V_on
        compares VOUT itself with VREF (0.98 V up, 0.95 V down).
      - Block bench ``sup_release`` prints the release delay (tt and ss_cold
-       so far). The project row running startup at 3.0 and 3.6 V at every
-       corner is not built yet and stands in ``signoff/pending``.
+       so far). Project rows startup_time_vin_* and startup_peak_vin_* run
+       startup at the other input voltage at every corner: 1.17 to 1.50 us
+       and peaks 1.2171 to 1.2559 V in the CI sign-off run of 80fc083.
    * - R2-2
      - The overvoltage guard had no reference, and a MOS-threshold level can
        trip far above 1.48 V at ss_cold. No bench reached it.
      - device overstress in a documented mode
      - VREF is brought into ``lvlsh``, and a tap of VOUT near 2/3 is compared
        with it (1.437 to 1.449 V at tt, ss_cold and ff_hot).
-     - Block bench ``ov_guard``. The forced no-load run of the whole converter
-       at 3.6 V and every corner is not built yet and stands in
-       ``signoff/pending``.
+     - Block bench ``ov_guard``. Project row force_noload_guard runs the
+       whole converter forced at 3.6 V with no load at every corner: 1.4676
+       to 1.4864 V in the CI sign-off run of 80fc083.
    * - R2-3
      - "Unless the output has been low for two samples or more" always
        holds for a regulated fire, so each crossing fires twice, about 61 mV
@@ -333,11 +335,15 @@ state in the project now.
        instances in place of forty, conv runs start near the trip and size
        themselves from the packet, startup stops 0.6 us after VOUT reaches
        1.14 V, and step starts its load steps 0.3 us earlier.
-     - Open. The clean ``.ci/run`` of e4ce173 under GNU time took 383.5 CPU
-       minutes and 57.0 minutes on 8 cores, the longest run 17.8 minutes, on
-       a machine about 1.8 times slower than the one of 115463b (the offset
-       bench took 14.7 against 8.0 run-minutes). A skip edge at tt costs 177
-       accepted time points and a fire edge 509. The README's cost table and
+     - Open. The clean ``.ci/run`` of 80fc083 under GNU time took 507.1 CPU
+       minutes and 79.9 minutes on 8 cores, the longest run 19.2 minutes,
+       with the model, the controller bench, the flow and two more planted
+       faults added since e4ce173 (383.5 CPU minutes and 57.0 minutes, on
+       a machine about 1.8 times slower than the one of 115463b). A skip
+       edge at tt costs 176 accepted time points and a fire edge 509.
+       Looser tolerances (chgtol 1e-13, trtol, reltol 2e-4) cut a skip edge
+       to 70 to 110 points and stopped nearly every run tried (design
+       failures, section 5). The README's cost table and
        ``ci_time`` in ``signoff/pending``. Comparison at tt, 3.3 V against
        ``signoff sim`` runs of 115463b, every record measured by the
        convmeas of a4a249e: at 1 mA the CI run of e4ce173 reads 1.19957

@@ -2,9 +2,9 @@
 .. failures.rst   Design failures met, with cause and fix
 .. ---------------------------------------------------------------------------
 
-===========================
+============================
 Cuyama-Split design failures
-===========================
+============================
 
 Each entry is a failure met while designing, its cause and the fix. Entries are
 kept when the fix lands, so the same slip is not made twice.
@@ -438,6 +438,28 @@ kept when the fix lands, so the same slip is not made twice.
        overvoltage comparator 0.34 uA, tap 0.47 uA and 0.11 uA of leakage.
      - Not mended. A higher tap resistance would cost the compensated tap
        its accuracy, and the comparator's bias sets the guard delay.
+   * - A looser charge tolerance halved the time points of a skip edge, and
+       stopped nearly every run it was tried on.
+     - Over 0.3 us of conv at tt, 3.0 V and 0.1 mA, ngspice's chgtol=1e-13
+       cut a skip edge from 142 to 70 accepted points and the iterations
+       from 10,329 to 7,171. trtol=15 gave 109 points and 8,447 iterations,
+       reltol 2e-4 gave 110 and 8,221, and vntol 1e-5 and abstol 1e-10
+       changed nothing. Of a skip edge's 142 points, 69 fall in the first
+       2 ns after the clock edge and 41 between 4 and 6 ns, at the end of
+       CLKP. With chgtol=1e-13, 7 of 8 runs stopped with "timestep too
+       small": conv at ff_cold, 3.6 V, at 0.21 us (0.1 mA) and 0.16 us
+       (1 mA), step at ff_cold at 0.19 us, startup at ff_cold at 0.91 us
+       and conv at tt, 1 mA at 0.61, 0.69 and 1.34 us (3.3, 3.0 and 3.6 V).
+       Only conv at ss_cold, 3.0 V and 1 mA finished. The stop at 0.164 us
+       fell in the level shifter's strobe delay, with its RC node, first
+       and second delay inverters switching under steps of 0.35 to
+       0.62 ns. With KLU as well, 6 of 7 runs stopped. With the strobe RC's
+       rhigh replaced by an ideal 45 kohm resistor, every one of the 6 runs
+       that reached an end stopped, so that rhigh is not the cause.
+     - Not kept. chgtol stays at ngspice's default. Single ngspice runs of
+       decks that ``signoff sim`` wrote on ebdbaef, with the options
+       changed, outside CI. The startup run at ss_cold with chgtol=1e-13
+       was cut off before its end and gives no result.
 
 6 Model, controller bench and flow
 ==================================

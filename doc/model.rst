@@ -2,9 +2,9 @@
 .. model.rst   Real-number model, its parameters and its records
 .. ---------------------------------------------------------------------------
 
-=============================
+==============================
 Cuyama-Split real-number model
-=============================
+==============================
 
 1 Equations
 ===========
@@ -67,9 +67,8 @@ netlist that signoff gives. The table below lists them.
 
 The divider's ratio is taken as drawn (4/5), so a slip in the divider moves
 the transistors' output and not the model's. The planted fault
-``divider_bottom_unit_shorted`` gave model_err = 75.1 mV at tt
-(``signoff sim signoff/cuyama.toml model --corner tt`` on a copy of
-5ddc453 with the patch applied).
+``divider_bottom_unit_shorted`` gave model_err of 30.9 to 75.1 mV at the
+five corners in the CI sign-off run of 80fc083.
 
 3 Agreement with the transistors
 ================================
@@ -77,7 +76,8 @@ the transistors' output and not the model's. The planted fault
 The comparison below is from ``make model`` on 7deebd9 (model bench at the
 five corners, the transistors' conv bench at 1 mA, power stage extracted,
 other blocks schematic). The model's mean output is taken over 40 us after
-5 us of settling.
+5 us of settling. The CI sign-off run of 80fc083 gave the same model_err at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,8 @@ the kit's mismatch models at fixed seeds: eight offset samples and three
 stage samples. It draws 1000 sets with seed 1 and runs each through 1 us of
 settling and four 1 us holds alternating 1 mA and 0.1 mA at 3.0 V. A draw is
 in window when its output stays within 1.14 to 1.26 V after settling. The
-runs below are ``signoff sim signoff/cuyama.toml model_mc --corner C --at
-vdd=3.0`` on 5ddc453, which took four stage samples.
+figures below are those of the bench's two runs in the CI sign-off run of
+80fc083.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +174,9 @@ vdd=3.0`` on 5ddc453, which took four stage samples.
      - 100 %
 
 Eight samples give the offset's sigma to about a quarter of itself. The
-flying capacitor's sigma (1.6 to 3.0 fF) and the loop resistance's (0.6 to
-1.0 ohm) are small against the loop's margins.
+flying capacitor's sigma (0.7 fF at ss_cold and 3.4 fF at ss_hot) and the
+loop resistance's (0.33 and 0.36 ohm) come from three stage samples each,
+and are small against the loop's margins.
 
 5 Long records
 ==============
