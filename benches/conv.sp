@@ -17,10 +17,10 @@ conv: converter regulating into a current load
 * registers come up in whatever state the operating point leaves, which fired
 * the first edge in the runs at tt and ss_cold. The window therefore opens at
 * the first fire after 50 ns, which the loop decides from VOUT drawn down to
-* the trip, and the run allows for one interval of wait before it. The count
-* and the start are written to conv.plan for the measurement. The flying
-* capacitance follows the corner's MIM (54, 60 and 66 pF at vcore 1.14, 1.2
-* and 1.26 V).
+* the trip, and the run allows for one interval of wait before it. The count,
+* the start and the clock's half period and first edge are written to
+* conv.plan for the measurement. The flying capacitance follows the corner's
+* MIM (54, 60 and 66 pF at vcore 1.14, 1.2 and 1.26 V).
 .param cfly      = {54p + (vcore - 1.14) * 100p}
 .param vtrip     = {0.96 * 5 / 4}
 .param iself     = 10u
@@ -32,6 +32,8 @@ conv: converter regulating into a current load
 .param tstop     = {tstart + 50n + 1.1 * (intervals + 1.2) * tfire}
 .csparam intervals = {intervals}
 .csparam tstart    = {tstart}
+.csparam thalf     = {tclk / 2}
+.csparam tfirst    = {tedge + 0.5n}
 
 VVIN    vin_src  0        {vdd}
 RFORCE  force    0        10k
@@ -63,5 +65,7 @@ let aout = integ(v(vout))
 wrdata conv.dat vin vout p1 qin ein eout aout
 echo "intervals $&intervals" > conv.plan
 echo "start $&tstart" >> conv.plan
+echo "half_period $&thalf" >> conv.plan
+echo "first_edge $&tfirst" >> conv.plan
 .endc
 .end

@@ -3,7 +3,11 @@
 * ---------------------------------------------------------------------------
 
 * ---- Clock, 20 MHz, 50 ohm, 1 ns edges ----
-VCLK    clk_src  0        pulse(0 {vdd} 10n 1n 1n 24n 50n)
+* The benches that measure over fire intervals hand the period and the
+* middle of the first edge to the measurement in their plan files.
+.param tclk  = 50n
+.param tedge = 10n
+VCLK    clk_src  0        pulse(0 {vdd} {tedge} 1n 1n {tclk / 2 - 1n} {tclk})
 RCLK    clk_src  clk      50
 
 * ---- Reference through 10 kohm ----

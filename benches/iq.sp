@@ -23,6 +23,8 @@ RLEAK   vload    0        1G
 * Steps are capped at 1 ns. With 5 ns steps between clock edges some runs
 * stopped at the start of a clock ramp (design failures, section 5).
 .tran 1n 8u 0 1n
+.csparam thalf  = {tclk / 2}
+.csparam tfirst = {tedge + 0.5n}
 
 .control
 set wr_singlescale
@@ -34,5 +36,8 @@ let ein  = integ(v(vin) * i(vamin))
 let eout = integ(v(vout) * i(vilm))
 let aout = integ(v(vout))
 wrdata iq.dat vin vout p1 qin ein eout aout
+echo "intervals 1" > iq.plan
+echo "half_period $&thalf" >> iq.plan
+echo "first_edge $&tfirst" >> iq.plan
 .endc
 .end

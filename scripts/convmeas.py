@@ -11,8 +11,9 @@ output energy and VOUT. A fire toggles P1, so every crossing of P1 through
 half of VIN is one fire. The window holds a given number of whole fire
 intervals, so a partial interval never biases the averages, and its ends sit
 just before the first and the last fire where VOUT falls through one level,
-so the output capacitor holds the same charge at both. The count comes from
-the command line or from the plan file that the bench writes. For each burst
+so the output capacitor holds the same charge at both. The count and the
+clock's half period and first edge come from the plan file that the bench
+writes, or from the command line. For each burst
 in the window it also gives VOUT at the comparator's sample after the burst
 and at the burst's peak, and the share of the burst's lift already landed at
 that sample.
@@ -180,11 +181,15 @@ def level_window(table, fires, first_fire, last_fire, half_period):
     return first, last
 
 
-def read_plan(path):
-    """Fire intervals and earliest fire that the bench asks for, from its plan file.
+PLAN_KEYS = ("intervals", "start", "half_period", "first_edge")
 
-    The file holds "intervals N" (a whole count, required) and "start S" (in
-    seconds, optional, 0 when absent), one to a line.
+
+def read_plan(path):
+    """Fire intervals, earliest fire and clock timing that the bench asks for.
+
+    The file holds "intervals N" (a whole count), "half_period T" and
+    "first_edge E" (the middle of the clock's first edge), all required, and
+    "start S" (optional, 0 when absent), one to a line, times in seconds.
     """
     try:
         with open(path) as handle:
@@ -193,8 +198,9 @@ def read_plan(path):
         raise MeasureError(f"cannot read plan {path}: {error.strerror}") from error
     plan = {}
     for number, fields in enumerate(lines, start=1):
-        if len(fields) != 2 or fields[0] not in ("intervals", "start") or fields[0] in plan:
-            raise MeasureError(f"{path}:{number}: expected 'intervals N' or 'start S', once each")
+        if len(fields) != 2 or fields[0] not in PLAN_KEYS or fields[0] in plan:
+            raise MeasureError(f"{path}:{number}: expected one of {', '.join(PLAN_KEYS)} "
+                               "with a value, once each")
         try:
             value = float(fields[1])
         except ValueError as error:
@@ -203,10 +209,18 @@ def read_plan(path):
             raise MeasureError(f"{path}:{number}: {fields[1]} is not a whole count")
         if fields[0] == "start" and not 0 <= value < 1e-3:
             raise MeasureError(f"{path}:{number}: start {fields[1]} s is out of range")
+        if fields[0] == "half_period" and not 1e-9 <= value <= 1e-6:
+            raise MeasureError(f"{path}:{number}: half period {fields[1]} s is out of range")
+        if fields[0] == "first_edge" and not 0 <= value < 1e-6:
+            raise MeasureError(f"{path}:{number}: first edge {fields[1]} s is out of range")
         plan[fields[0]] = value
-    if "intervals" not in plan:
-        raise MeasureError(f"{path}: no interval count")
-    return int(plan["intervals"]), plan.get("start", 0.0)
+    for key, what in (("intervals", "interval count"), ("half_period", "clock half period"),
+                      ("first_edge", "first clock edge")):
+        if key not in plan:
+            raise MeasureError(f"{path}: no {what}")
+    plan["intervals"] = int(plan["intervals"])
+    plan.setdefault("start", 0.0)
+    return plan
 
 
 def measure(table, start, intervals, half_period, first_edge=None):
@@ -248,21 +262,30 @@ def main(argv=None):
                         help="earliest fire, s, where no plan gives it")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--intervals", type=int, help="fire intervals in the window")
-    source.add_argument("--plan", help="plan file of the bench, giving the fire intervals")
-    parser.add_argument("--half-period", type=float, default=25e-9, help="clock half period, s")
-    parser.add_argument("--first-edge", type=float, default=10.5e-9,
-                        help="middle of the first clock edge, s")
+    source.add_argument("--plan", help="plan file of the bench, giving the fire intervals "
+                        "and the clock")
+    parser.add_argument("--half-period", type=float, help="clock half period, s, without a plan")
+    parser.add_argument("--first-edge", type=float,
+                        help="middle of the first clock edge, s, without a plan")
     parser.add_argument("--only", default="", help="comma-separated figures to print")
     args = parser.parse_args(argv)
+    clock = (args.half_period, args.first_edge)
     try:
         if args.plan:
-            intervals, start = read_plan(args.plan)
+            # The clock comes from the bench that ran, never from a default.
+            if clock != (None, None):
+                raise MeasureError("the plan gives the clock; --half-period and --first-edge "
+                                   "go only with --intervals")
+            plan = read_plan(args.plan)
         else:
-            intervals, start = args.intervals, args.start
-        if intervals < 1:
-            raise MeasureError(f"{intervals} fire intervals asked for")
-        figures = measure(read_table(args.table), start, intervals, args.half_period,
-                          args.first_edge)
+            if None in clock:
+                raise MeasureError("--intervals needs --half-period and --first-edge")
+            plan = {"intervals": args.intervals, "start": args.start,
+                    "half_period": args.half_period, "first_edge": args.first_edge}
+        if plan["intervals"] < 1:
+            raise MeasureError(f"{plan['intervals']} fire intervals asked for")
+        figures = measure(read_table(args.table), plan["start"], plan["intervals"],
+                          plan["half_period"], plan["first_edge"])
     except MeasureError as error:
         print(f"convmeas: {error}", file=sys.stderr)
         return 1

@@ -150,6 +150,9 @@ def test_window_with_no_fire_fails(tmp_path):
         convmeas.measure(convmeas.read_table(path), 1e-6, 10, HALF)
 
 
+CLOCK = "half_period 2.5e-08\nfirst_edge 1.05e-08\n"
+
+
 def write_plan(path, text):
     path.write_text(text)
     return str(path)
@@ -161,8 +164,9 @@ def test_plan_count_is_used_at_light_and_full_load(tmp_path):
     # count its bench would plan (two and ten), read in both orders
     synthetic(light, regular_fires(5, interval=1e-6, first=0.5e-6), iload=0.1e-3, packet=100e-12)
     synthetic(heavy, regular_fires(14), iload=1e-3, packet=100e-12)
-    two, _ = convmeas.read_plan(write_plan(tmp_path / "two.plan", "intervals 2\n"))
-    ten, _ = convmeas.read_plan(write_plan(tmp_path / "ten.plan", "intervals 10\n"))
+    two = convmeas.read_plan(write_plan(tmp_path / "two.plan", "intervals 2\n" + CLOCK))
+    ten = convmeas.read_plan(write_plan(tmp_path / "ten.plan", "intervals 10\n" + CLOCK))
+    two, ten = two["intervals"], ten["intervals"]
     for table, count, span in ((heavy, ten, 1.0), (light, two, 2.0), (heavy, two, 0.2),
                                (light, ten, None)):
         if span is None:
@@ -177,15 +181,21 @@ def test_plan_count_is_used_at_light_and_full_load(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("", "no interval count"),
-    ("intervals\n", "expected 'intervals N'"),
-    ("intervals two\n", "could not convert"),
-    ("intervals 2.5\n", "not a whole count"),
-    ("intervals 0\n", "not a whole count"),
-    ("intervals 2\nintervals 4\n", "once each"),
-    ("windows 2\n", "expected 'intervals N'"),
-    ("intervals 2\nstart -1e-9\n", "out of range"),
-    ("intervals 2\nstart 5e-8\nstart 5e-8\n", "once each"),
-    ("start 5e-8\n", "no interval count"),
+    (CLOCK, "no interval count"),
+    ("intervals\n" + CLOCK, "expected one of"),
+    ("intervals two\n" + CLOCK, "could not convert"),
+    ("intervals 2.5\n" + CLOCK, "not a whole count"),
+    ("intervals 0\n" + CLOCK, "not a whole count"),
+    ("intervals 2\nintervals 4\n" + CLOCK, "once each"),
+    ("windows 2\n" + CLOCK, "expected one of"),
+    ("intervals 2\nstart -1e-9\n" + CLOCK, "out of range"),
+    ("intervals 2\nstart 5e-8\nstart 5e-8\n" + CLOCK, "once each"),
+    ("start 5e-8\n" + CLOCK, "no interval count"),
+    ("intervals 2\nfirst_edge 1.05e-08\n", "no clock half period"),
+    ("intervals 2\nhalf_period 2.5e-08\n", "no first clock edge"),
+    ("intervals 2\nhalf_period 25\nfirst_edge 1.05e-08\n", "half period 25 s is out of range"),
+    ("intervals 2\nhalf_period 2.5e-08\nfirst_edge -1e-9\n", "first edge -1e-9 s is out of range"),
+    ("intervals 2\n" + CLOCK + "half_period 2.5e-08\n", "once each"),
 ])
 def test_garbled_plan_fails(tmp_path, text, message):
     with pytest.raises(convmeas.MeasureError, match=message):
@@ -197,10 +207,11 @@ def test_plan_start_moves_the_window(tmp_path, capsys):
     # an opening fire at 50 ns, then fires every 100 ns from 250 ns: a start
     # of 120 ns opens the window at 250 ns, no start at 50 ns
     synthetic(path, [50e-9] + regular_fires(13, first=250e-9))
-    assert convmeas.read_plan(write_plan(tmp_path / "a.plan", "start 1.2e-07\nintervals 4\n")) \
-        == (4, pytest.approx(120e-9))
-    late = write_plan(tmp_path / "late.plan", "intervals 4\nstart 1.2e-07\n")
-    early = write_plan(tmp_path / "early.plan", "intervals 4\n")
+    plan = convmeas.read_plan(write_plan(tmp_path / "a.plan", "start 1.2e-07\nintervals 4\n" + CLOCK))
+    assert plan == {"intervals": 4, "start": pytest.approx(120e-9),
+                    "half_period": pytest.approx(25e-9), "first_edge": pytest.approx(10.5e-9)}
+    late = write_plan(tmp_path / "late.plan", "intervals 4\nstart 1.2e-07\n" + CLOCK)
+    early = write_plan(tmp_path / "early.plan", "intervals 4\n" + CLOCK)
     for plan, span in ((late, 0.4), (early, 0.5)):
         assert convmeas.main([str(path), "--plan", plan, "--only", "window_us"]) == 0
         name, value = capsys.readouterr().out.split("=")
@@ -222,7 +233,25 @@ def test_interval_count_is_required(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    assert convmeas.main([str(tmp_path / "absent.dat"), "--intervals", "10"]) == 1
+    assert convmeas.main([str(tmp_path / "absent.dat"), "--intervals", "10", "--half-period",
+                          "25e-9", "--first-edge", "10.5e-9"]) == 1
+
+
+def test_clock_is_required_without_a_plan(tmp_path, capsys):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(12))
+    assert convmeas.main([str(path), "--intervals", "10"]) == 1
+    assert "--half-period" in capsys.readouterr().err
+    assert convmeas.main([str(path), "--intervals", "10", "--half-period", "25e-9",
+                          "--first-edge", "10.5e-9", "--only", "fire_intervals"]) == 0
+
+
+def test_clock_on_the_command_line_beside_a_plan_fails(tmp_path, capsys):
+    path = tmp_path / "conv.dat"
+    synthetic(path, regular_fires(12))
+    plan = write_plan(tmp_path / "conv.plan", "intervals 10\n" + CLOCK)
+    assert convmeas.main([str(path), "--plan", plan, "--half-period", "25e-9"]) == 1
+    assert "plan gives the clock" in capsys.readouterr().err
 
 
 def test_missing_column_fails(tmp_path):
@@ -255,7 +284,7 @@ def test_short_line_fails(tmp_path):
 def test_main_prints_named_figures(tmp_path, capsys):
     path = tmp_path / "conv.dat"
     synthetic(path, regular_fires(12))
-    plan = write_plan(tmp_path / "conv.plan", "intervals 10\n")
+    plan = write_plan(tmp_path / "conv.plan", "intervals 10\n" + CLOCK)
     assert convmeas.main([str(path), "--plan", plan, "--only", "eff_pct,fire_intervals"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("eff_pct = ")
@@ -263,10 +292,11 @@ def test_main_prints_named_figures(tmp_path, capsys):
     assert not math.isnan(float(lines[0].split("=")[1]))
 
 
-def landing_train(path, edges, delay=3e-9, tau=8e-9, packet=100e-12, step=0.25e-9, end=None):
+def landing_train(path, edges, delay=3e-9, tau=8e-9, packet=100e-12, step=0.25e-9, end=None,
+                  half=HALF):
     """Single-fire bursts whose charge lands on VOUT with time constant tau, no load."""
     cout = 5e-9
-    end = end or edges[-1] + 4 * HALF
+    end = end or edges[-1] + 4 * half
     rows = []
     time = 0.0
     while time <= end:
@@ -299,3 +329,22 @@ def test_landed_fraction_needs_a_whole_burst(tmp_path):
     table = convmeas.read_table(path)
     with pytest.raises(convmeas.MeasureError):
         convmeas.landing(table, [edges[-1] + 3e-9], HALF, 10.5e-9)
+
+
+def test_landed_fraction_at_the_plans_clock(tmp_path, capsys):
+    # A 22.2 MHz clock (45 ns period, first edge at 12.5 ns): the comparator
+    # samples 22.5 ns after each edge, so 19.5 ns after a fire that lands
+    # with 8 ns. The plan of a 20 MHz clock would sample at the wrong
+    # instants, off the run's own edges.
+    half, first = 22.5e-9, 12.5e-9
+    path = tmp_path / "conv.dat"
+    edges = [first + k * 8 * half for k in range(12)]
+    landing_train(path, edges, tau=8e-9, half=half)
+    expected = 100.0 * (1 - math.exp(-(half - 3e-9) / 8e-9))
+    readings = {}
+    for name, clock in (("fast", f"half_period {half}\nfirst_edge {first}\n"), ("slow", CLOCK)):
+        plan = write_plan(tmp_path / f"{name}.plan", "intervals 10\n" + clock)
+        assert convmeas.main([str(path), "--plan", plan, "--only", "landed_pct"]) == 0
+        readings[name] = float(capsys.readouterr().out.split("=")[1])
+    assert readings["fast"] == pytest.approx(expected, abs=1.0)
+    assert abs(readings["slow"] - expected) > 5.0
