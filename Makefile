@@ -41,7 +41,8 @@ ctrl-update: build/ctrl/ctrl.spice
 
 # Every target that simulates builds the drawn power stage and the controller
 # netlist first, because the converter benches run the stage's extraction.
-SIM_INPUTS := build/layout/power.gds build/layout/power_pex.spice build/ctrl/ctrl.spice
+LAYOUTS    := build/layout/power.gds build/layout/cmp.gds build/layout/divider.gds
+SIM_INPUTS := $(LAYOUTS) build/layout/power_pex.spice build/ctrl/ctrl.spice
 
 typ: $(SIM_INPUTS)
 	$(SIM) conv --corner tt --at iload=$(LOAD) --at vdd=$(VIN)
@@ -88,20 +89,35 @@ build/layout/power.gds: layout/power.tcl
 build/layout/power_pex.spice: build/layout/power.gds layout/power_pex.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/power_pex.tcl </dev/null
 
-layout: build/layout/power.gds
+# The comparator and the divider are drawn each in a folder of its own,
+# because power.tcl clears the .mag files in build/layout.
+build/layout/cmp.gds: layout/cmp.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp.tcl </dev/null
 
-# Area by block: the drawn stage as signoff measures it, the rest estimated
-# from the netlists
+build/layout/divider.gds: layout/divider.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/divider.tcl </dev/null
+
+layout: $(LAYOUTS)
+
+# Area by block: the drawn blocks as signoff measures them, the rest
+# estimated from the netlists
 AREA_NETLISTS := ip/cout.spice ip/phasegen.spice ip/lvlsh.spice ip/cmp.spice \
                  ip/divider.spice ip/ctrl.spice
 
-area: build/layout/power.gds
-	signoff run signoff/power.toml --only lvs > build/area_lvs.log
-	$(PYTHON) scripts/area.py --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
-	    --drawn power=build/signoff/power/report.json $(AREA_NETLISTS)
+DRAWN := power cmp divider
 
-layout-plot: build/layout/power.gds
+area: $(LAYOUTS)
+	for block in $(DRAWN); do \
+	    signoff run signoff/$$block.toml --only lvs > build/area_$$block.log || exit 1; \
+	done
+	$(PYTHON) scripts/area.py --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    $(foreach block,$(DRAWN),--drawn $(block)=build/signoff/$(block)/report.json) \
+	    $(AREA_NETLISTS)
+
+layout-plot: $(LAYOUTS)
 	$(PYTHON_EXE) layout/plot.py build/layout/power.gds doc/power_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/cmp.gds doc/cmp_layout.png --width 800
+	$(PYTHON_EXE) layout/plot.py build/layout/divider.gds doc/divider_layout.png --width 800
 
 # ---- Tests and sign-off ----
 
@@ -110,6 +126,8 @@ unit:
 
 signoff: $(SIM_INPUTS)
 	signoff run signoff/power.toml
+	signoff run signoff/cmp.toml
+	signoff run signoff/divider.toml
 	signoff run $(CONFIG)
 
 test: unit signoff

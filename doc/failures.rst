@@ -125,6 +125,75 @@ kept when the fix lands, so the same slip is not made twice.
      - The transient's time step was capped at 0.1 ns over a 3 us ramp.
      - Step cap of 1 ns and a 40 mV ramp at the same 0.5 mV a strobe, 15 s a
        sample.
+   * - Offset sigma of 4.13 mV at ff_hot (40 samples, CI run of 80fc083),
+       1.3 to 1.7 times the other corners'.
+     - The preamplifier's gain is capped at ff_hot, where its pair keeps only
+       0.12 V of Vds at VOUT 1.2 V (gain 4.2 against 5.6 at tt), and during
+       integration the StrongARM's input devices kick pfb and pref through
+       their gate-drain capacitance, which cuts the gain further. A 10 mV
+       threshold step on XM1 moved the trip at the output by 3.75 mV at
+       ff_hot and 2.25 mV at tt.
+     - The preamplifier runs at twice the current with 1 um wide loads of
+       half the resistance, so the gain and the output time constant stay
+       and pfb and pref carry twice the capacitance against the kick. Paired
+       40-sample runs at ff_hot on the schematic: 4.13 mV before, 3.58 mV
+       with a 0.8 um tail alone, 2.68 mV with that tail and the new
+       preamplifier (2.18 to 2.63 mV at the other corners). The preamplifier
+       now draws 1.5 uA at tt. The 0.8 um tail was dropped once the
+       comparator was drawn (entry below). Not kept: 1 um loads of the full
+       resistance (3.25 mV at ff_hot), which doubled the output time
+       constant, so that the comparator saw a fire late and the converter
+       fired in pairs at tt and 1 mA (43.4 mV of ripple against 21.6 mV),
+       12 and 19 fF of MIM on pfb and pref (3.29 and 3.24 mV), which slow
+       the output the same way and were not run in the converter, larger
+       latch devices, whose lower mismatch was offset by a larger kick, and
+       1.5 um loads (no gain over 1 um). ``signoff sim`` of ``cmpofs`` and
+       ``conv`` outside CI, on c10b7be with the comparator changed.
+   * - The first drawn comparator had an offset of +1.84 mV at the output at
+       tt and ss_hot and +1.34 mV at ss_cold, against 0.09 mV on the
+       schematic.
+     - Every net ran through one shared channel, so the mirror nets saw
+       different neighbours. The StrongARM's latch nodes are very sensitive
+       at ss_cold: 10 aF from CLKP to ofb, or 0.1 fF from ofb or dfb to VSS,
+       moves the trip by about a millivolt. With M3 and M4 next to the tail,
+       the tail's drain riser coupled 0.85 fF to oref and 0.18 fF to ofb.
+     - One row, mirror-symmetric about the tail device, each SR latch half on
+       its own side, M1 and M2 next to the tail, and the cross-coupled pairs
+       crossing just off the axis with an open copy of each jog on the other
+       net. The extracted offset now lies in the schematic's 0.125 mV bin at
+       all five corners.
+   * - With the tail at 0.8 um the drawn comparator failed at ss_hot: 16 of
+       40 offset samples stopped at -16.1 mV, and cmp_supply saw no falling
+       decision.
+     - The drawn core carries 11 fF of wiring on ofb and oref and 14.6 fF on
+       DEC and decb against a few femtofarads on the schematic, so a
+       decision at a small overdrive did not finish within the bench's 4 ns
+       strobe, and the preamplifier kept up to 1.3 mV of the previous
+       decision on pfb and pref.
+     - The tail is back at 0.4 um: 3.03 and 3.24 mV sigma at ss_hot and
+       ff_hot on the extraction. A compact core with shared guard rings and
+       local straps, which would cut that wiring, is not drawn yet.
+   * - Magic extracted the generator's bent rhigh cells in the divider with
+       both ends on one node.
+     - The generator leaves a gap in the poly between an end leg of a
+       serpentine and its contact.
+     - The layout script closes the gap with poly, as the comparator's does.
+       A first cut drew each unit as eight straight legs joined on Metal2,
+       which extracted as 56 rhigh instances with about 120 inner nodes. A
+       conv run at tt and 1 mA on that extraction took 235 s against 199 s
+       with the divider's schematic in its place, most of the difference in
+       matrix factoring. Single ngspice runs of the decks that
+       ``signoff sim`` wrote, outside CI.
+   * - On the drawn divider VFB lands 1.0 to 1.35 mV under ratio 2 ns after a
+       26 mV step (19.45 to 19.77 mV against 20.8 mV).
+     - The string's own capacitance pulls VFB down for about 100 ns after
+       the step, more on the extraction than on the schematic. With eight
+       straight legs a unit the drift reached -0.54 mV at tt for a trim that
+       met 20.8 mV at 2 ns.
+     - C_bottom is trimmed to hold the drift within 0.5 mV at every corner
+       (-0.007 to -0.149 mV on the serpentine units, ``signoff run`` of the
+       divider), which leaves the 2 ns step short. Both cannot be met with
+       capacitors to VSS.
 
 3 Level shifter and supervisor
 ==============================
@@ -460,6 +529,29 @@ kept when the fix lands, so the same slip is not made twice.
        decks that ``signoff sim`` wrote on ebdbaef, with the options
        changed, outside CI. The startup run at ss_cold with chgtol=1e-13
        was cut off before its end and gives no result.
+   * - A looser reltol of 1e-3 changes how the loop regulates, so the
+       tolerance cannot be the lever on the sign-off's cost.
+     - With the retry of a failed Newton run started from the last accepted
+       point (a scratch build of ngspice, not the installed one), conv at tt,
+       3.3 V and 1 mA finished at reltol 1e-3 with 5,465 accepted points and
+       40,827 iterations against 14,346 and 75,079, but regulated in bursts
+       of three fires with 51.14 mV of ripple against one fire and 21.62 mV.
+       A comparator that decides on a millivolt needs node errors well under
+       a millivolt.
+     - reltol stays 1e-4, and no further tolerance trials are made. The cost
+       must come down through fewer devices and fewer events at an edge.
+       Result of the review of the built specification, on 11dd328.
+   * - ``convmeas`` read 70 and 76 % landed for conv runs with 45.5 and
+       55.6 ns clock periods, against 97 % at 20 MHz.
+     - It took the clock's half period and first edge from its own defaults
+       (25 ns, 10.5 ns), so it sampled VOUT at the instants of a 20 MHz
+       clock.
+     - conv and iq write the half period and the first edge into their plan
+       files, and ``convmeas`` takes them only from there, or from the
+       command line when no plan is given, with no default. A conv run at
+       tt, 3.3 V, 1 mA with a 45 ns period reads 98.84 % landed, 1.20019 V,
+       20.97 mV and 64.93 % (``signoff sim conv --at tclk=45n`` on c10b7be,
+       outside CI).
 
 6 Model, controller bench and flow
 ==================================

@@ -14,16 +14,21 @@
 * 20 um2 a device for 0.9 mV threshold sigma
 XMpa1   pfb   VFB   ptail VSS   sg13_lv_nmos  w=10u   l=2u    ng=1  as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
 XMpa2   pref  VREF  ptail VSS   sg13_lv_nmos  w=10u   l=2u    ng=1  as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
-* Tail and loads for 0.75 uA at tt. Each is one serpentine instance (b bends)
-* to keep the node count of the strobe solution low.
-Xrt     ptail VSS   VSS   rhigh   w=0.5u  l=20.8u  b=13
-Xrfb    VOUT  pfb   VSS   rhigh   w=0.5u  l=24.4u  b=7
-Xrref   VOUT  pref  VSS   rhigh   w=0.5u  l=24.4u  b=7
+* Tail and loads for 1.5 uA at tt. Each is one serpentine instance (b bends)
+* to keep the node count of the strobe solution low. The loads are 1 um wide
+* at half the former resistance and the tail carries twice the current, so
+* the gain and the output time constant stay as they were while pfb and pref
+* carry twice the capacitance against the StrongARM's Miller kick, which had
+* cut the preamplifier's gain at ff_hot.
+Xrt     ptail VSS   VSS   rhigh   w=0.5u  l=10.4u  b=13
+Xrfb    VOUT  pfb   VSS   rhigh   w=1u    l=24.4u  b=7
+Xrref   VOUT  pref  VSS   rhigh   w=1u    l=24.4u  b=7
 
 * ---- StrongARM ----
 * The preamplifier inverts, so pfb drives the side whose output sets DEC.
 * Weak tail, so the pair integrates at a low overdrive and the latch offset
-* is divided by a larger integration gain (decision 2.15 ns at ss_hot)
+* is divided by a larger integration gain. The drawn core's wiring on dfb
+* and dref slows integration further, so the tail is not made longer.
 XMtail  tail  CLKP  VSS   VSS   sg13_lv_nmos  w=0.3u  l=0.4u  ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
 * 1.5 um2 for 3.2 mV sigma, divided by the preamplifier gain
 XM1     dfb   pref  tail  VSS   sg13_lv_nmos  w=3u    l=0.5u  ng=1  as=1.02p   ad=1.02p   ps=6.68u   pd=6.68u
@@ -66,10 +71,5 @@ XM22    decb  DEC   VSS   VSS   sg13_lv_nmos  w=0.3u  l=0.13u ng=1  as=0.102p  a
 * ---- Reference filter ----
 * 2 pF absorbs kickback on VREF
 Xcref  VREF  VSS   cap_cmim  w=36.5u  l=36.5u
-
-* ---- Wire estimates ----
-Cwpfb  pfb   VSS   1f
-Cwpref pref  VSS   1f
-Cwdec  DEC   VSS   2f
 
 .ends cmp

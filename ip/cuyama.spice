@@ -9,6 +9,11 @@
 * wire load the clock pin is a sub-picosecond node behind the 50 ohm source,
 * on which transient runs stop with "timestep too small".
 CWCLK      CLK  VSS                                         100f
+* The comparator and the divider are drawn, but the wires between the
+* blocks are not: VFB from the divider to the comparator, DEC on to the
+* controller.
+CWVFB      VFB  VSS                                         2f
+CWDEC      DEC  VSS                                         2f
 
 * ---- VIN domain ----
 Xphasegen  VIN VSS CLK FIRE_HV P1 P1B P2 P2B                phasegen

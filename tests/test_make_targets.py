@@ -48,11 +48,13 @@ def test_target_builds_layout_and_controller(clean_tree, target):
                           text=True)
     assert plan.returncode == 0, plan.stderr
     commands = plan.stdout
-    assert re.search(r"^magic .*layout/power\.tcl", commands, re.MULTILINE), commands
+    for block in ("power", "cmp", "divider"):
+        assert re.search(rf"^magic .*layout/{block}\.tcl", commands, re.MULTILINE), commands
     assert re.search(r"^TMPDIR=/tmp yosys .*rtl/synth\.ys", commands, re.MULTILINE), commands
     first_sim = min((commands.find(word) for word in ("signoff sim", "signoff run")
                      if word in commands), default=-1)
-    assert first_sim > commands.find("layout/power.tcl"), "layout is built after the first run"
+    for block in ("power", "cmp", "divider"):
+        assert first_sim > commands.find(f"layout/{block}.tcl"), f"{block} is built after the first run"
 
 
 def test_unknown_target_fails(clean_tree):
