@@ -81,7 +81,7 @@ crossings: $(SIM_INPUTS)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-build/layout/power.gds: layout/power.tcl
+build/layout/power.gds: layout/power.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/power.tcl </dev/null
 
 # The converter benches run this extraction, which merges each transistor's
@@ -91,10 +91,10 @@ build/layout/power_pex.spice: build/layout/power.gds layout/power_pex.tcl
 
 # The comparator and the divider are drawn each in a folder of its own,
 # because power.tcl clears the .mag files in build/layout.
-build/layout/cmp.gds: layout/cmp.tcl
+build/layout/cmp.gds: layout/cmp.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmp.tcl </dev/null
 
-build/layout/divider.gds: layout/divider.tcl
+build/layout/divider.gds: layout/divider.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/divider.tcl </dev/null
 
 layout: $(LAYOUTS)

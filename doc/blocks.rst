@@ -194,11 +194,13 @@ specification's ranges cross (``signoff/crossings.toml``): slow devices at
 3.6 V and -40 C (ss_cold_3v6), fast devices at 3.0 V and 105 C (ff_hot_3v0),
 and each device corner against the other passives, slow devices hot with
 res bcs and cap wcs (ss_hot_fastrc) and fast devices cold with res wcs and
-cap bcs (ff_cold_slowrc). The figures below come from one such run of the
-benches, outside CI, on the tree of 77fa164: the power stage's schematic
-with its plate wire estimates, the two-latch toggle stage, and for divstep
-the comparator while it was being redesigned (divstep at tt on af64b2a gives
-20.85 mV and -0.46 mV). cmp_supply was not run at the crossings.
+cap bcs (ff_cold_slowrc). The figures below come from one such run of every
+short block bench, ``cmp_supply`` included, outside CI, on the tree of
+0ac6333 with the power stage, the comparator and the divider extracted.
+pwr_plates reads the S3 current from the schematic's device names, so its
+overlap charge was read in a second run on the schematics
+(``--schematic``); its plate voltages are from the extraction. The crossing
+run of 77fa164, on schematics, is superseded by this one.
 
 .. list-table::
    :header-rows: 1
@@ -211,28 +213,37 @@ the comparator while it was being redesigned (divstep at tt on af64b2a gives
      - worst switch 50.7, 56.7, 71.9, 28.4 ohm
      - met (90 ohm)
    * - pwr_plates
-     - lowest bottom plate -0.165, -0.090, -0.089, -0.195 V; no S1 and S3
-       overlap
+     - lowest bottom plate -0.165, -0.084, -0.077, -0.194 V, highest top
+       plate 3.624, 3.018, 2.994, 3.632 V; no S1 and S3 overlap on the
+       schematics
      - met (-0.3 V)
    * - pg_dead
-     - dead time 1.29 to 1.36, 2.29 to 2.42, 2.51 to 2.67, 1.17 to 1.23 ns;
-       sample -0.11, -0.20, -0.08, -0.08 ns
-     - met
+     - dead time 0.86 to 0.98, 1.64 to 1.83, 1.70 to 1.94, 0.83 to 0.93 ns;
+       sample -0.11, -0.20, -0.27, +0.02 ns
+     - misses 1 ns at the two crossings at 3.6 V and -40 C, listed in
+       ``signoff/pending`` (below)
    * - divstep
-     - 20.87, 20.79, 20.83, 20.86 mV at 2 ns; drift -0.56, -0.37, -0.33,
-       -0.56 mV
-     - drift misses 0.5 mV at the two cold crossings by 0.06 mV
+     - 19.47, 19.74, 19.75, 19.47 mV at 2 ns; drift -0.149, -0.007, +0.002,
+       -0.146 mV
+     - drift met (0.5 mV); the 2 ns step is 1.0 to 1.3 mV short, as at the
+       corners (section 8)
+   * - cmp_supply
+     - 4.52, 8.30, 6.73, 5.62 uA; decision at 1 mV 2.71 and 4.41 ns at
+       ff_hot_3v0 and ss_hot_fastrc, a rising decision missed within the
+       4 ns strobe at ss_cold_3v6 and ff_cold_slowrc
+     - misses 3 uA everywhere and the strobe at the cold crossings, listed
+       in ``signoff/pending`` (section 8)
    * - sup_release
      - V_on 0.978, 0.980, 0.981, 0.978 V up; hysteresis 23.9, 25.2, 25.6,
        23.9 mV; release 41.3, 33.1, 37.7, 36.9 ns
      - met, hysteresis short of about 30 mV as at the corners
    * - lvlsh_pulse
-     - CLKP 5.67 to 5.79, 3.61 to 3.75, 4.73 to 4.84, 4.28 to 4.46 ns;
-       FIRE_HV settled 11.13, 9.46, 12.38, 8.32 ns; static 0.87, 1.92,
-       1.71, 0.92 uA
+     - CLKP 5.56 to 5.78, 3.67 to 3.69, 4.44 to 4.45, 4.76 to 5.13 ns;
+       FIRE_HV settled 11.29, 9.83, 12.55, 8.91 ns; static 0.87, 1.90,
+       1.70, 0.92 uA
      - met
    * - ov_guard
-     - 1.447, 1.439, 1.441, 1.445 V
+     - 1.445, 1.440, 1.442, 1.443 V; guard delay 55.5, 42.7, 48.6, 49.9 ns
      - met (1.38 to 1.48 V)
    * - cout_leak
      - 5.08, 5.63, 5.26, 5.45 nF, gate current below 1 pA
@@ -241,9 +252,19 @@ the comparator while it was being redesigned (divstep at tt on af64b2a gives
      - peak 2.48, 2.33, 2.22, 2.59 mV above the settled level
      - met (5 mV)
    * - fire_timing
-     - FIRE_HV earliest 8.66, 6.48, 8.91, 6.20 ns after the edge; 0 errors
+     - FIRE_HV earliest 9.11, 6.96, 9.16, 7.30 ns after the edge; 0 errors
        in 32 edges
      - met
+
+The dead time at the two cold 3.6 V crossings is 0.86 and 0.83 ns with the
+power stage extracted, against 1.29 and 1.17 ns on its schematic in the run
+of 77fa164. The phase generator's break-before-make delay was sized on the
+schematic, and the extraction's wiring shortens the gap. Which node sets
+it was not traced.
+At the five corners of the specification the extraction gives 1.12 to
+1.94 ns (``signoff sim signoff/cuyama.toml pg_dead`` on 0ac6333, tt,
+ss_cold, ss_hot, ff_hot; ff_cold not run). The phase generator is redrawn
+with the clock path, and its delay is set again there.
 
 4 Whole converter from a fresh clone
 ====================================
@@ -297,13 +318,14 @@ time, user plus system, other runs sharing the cores).
 5 Area
 ======
 
-``make area`` gives the converter's area by block. The power stage is drawn,
-and its area is the one that signoff measures on the layout. The other blocks
-are estimated from their netlists: each transistor counts its gate and its
-source and drain areas, each rhigh its body, each standard cell its Liberty
-area, and MIM, which sits in the top metals over the devices, counts where it
-is larger than the devices under it. Wiring and spacing are not counted. The
-figures come from ``make area`` on the tree of 12faa29.
+``make area`` gives the converter's area by block. The power stage, the
+comparator and the divider are drawn, and their areas are the ones that
+signoff measures on the layouts. The other blocks are estimated from their
+netlists: each transistor counts its gate and its source and drain areas,
+each rhigh its body, each standard cell its Liberty area, and MIM, which
+sits in the top metals over the devices, counts where it is larger than the
+devices under it. Wiring and spacing are not counted. The figures come from
+``make area`` on the tree of 0ac6333.
 
 .. list-table::
    :header-rows: 1
@@ -319,13 +341,13 @@ figures come from ``make area`` on the tree of 12faa29.
      - 996,480
      - estimated
    * - divider
-     - 4,224
-     - estimated
-   * - lvlsh
-     - 2,798
-     - estimated
+     - 15,251
+     - drawn
    * - cmp
-     - 1,332
+     - 10,693
+     - drawn
+   * - lvlsh
+     - 2,800
      - estimated
    * - ctrl
      - 180
@@ -334,13 +356,16 @@ figures come from ``make area`` on the tree of 12faa29.
      - 111
      - estimated
    * - total
-     - 1,170,089 (1.17 mm2)
+     - 1,190,479 (1.19 mm2)
      - against 1 mm2 in the plan
 
 The output capacitor's hv MOS array (240 cells of 400u x 10u) sets the total.
 The plan's 1 mm2 assumed the flying capacitors over the output capacitor,
 while the drawn stage places them beside its switches, and the MOS array is
-larger than the 0.8 mm2 the plan gave it. The budget is missed by 0.17 mm2.
+larger than the 0.8 mm2 the plan gave it. The drawn comparator and divider
+take 0.026 mm2 against the 0.006 mm2 estimated from their netlists, because
+guard rings, dummies, the routing channel and the divider's shielded
+capacitor row were not counted there. The budget is missed by 0.19 mm2.
 
 6 Step with the largest comparator offset
 =========================================
@@ -447,3 +472,58 @@ figures.
 Every figure meets its budget but the static current at ff_hot, 0.25 uA over
 2 uA as before the change (2.26 uA). The guard's delay is now mostly the
 overvoltage comparator's, which runs on 0.2 uA.
+
+8 Comparator and divider drawn
+==============================
+
+The comparator and the divider are drawn by ``layout/cmp.tcl`` and
+``layout/divider.tcl`` from the kit's generators. The comparator is one row,
+mirror-symmetric about the StrongARM's tail device, with each SR latch half
+on its own side and the cross-coupled pairs crossing just off the axis. The
+preamplifier's pair is split into two fingers a side in common centroid
+with a dummy at each end, and its loads stand side by side with dummy ends.
+The divider's five serpentine units stand in one row, Xtop in the middle of
+the four bottom units and a dummy at each end, over a row of compensation
+capacitors whose common plate is VFB, shielded by VSS on every side. Each
+block is signed off on its own. The table gives their figures on the
+extractions, from the runs named in it, outside CI unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - Bench
+     - Figure
+     - Run
+   * - cmpofs, no mismatch
+     - Systematic offset at the output 0.090 to 0.096 mV at the five
+       corners, in the schematic's 0.125 mV bin. The first drawn version,
+       routed through one shared channel, read +1.84 mV at tt.
+     - ``signoff run signoff/cmp.toml`` on 0ac6333
+   * - cmpofs, 200 samples at ff_hot
+     - Sigma 2.99 mV, mean +/- 3 sigma -8.71 to +9.24 mV, every sample
+       finished, against 4.13 mV sigma and -12.85 to +11.92 mV before the
+       preamplifier was changed (40 samples, CI run of 80fc083).
+     - ``signoff sim signoff/cuyama.toml cmpofs --corner ff_hot
+       --samples 200`` on 0ac6333
+   * - cmp_supply
+     - Strobe current at 40 MHz 6.30, 4.52, 5.82, 8.30, 6.78 uA at tt,
+       ss_cold, ss_hot, ff_hot, ff_cold (schematic 3.80, 2.82, 3.63, 5.54,
+       4.21 uA). Decision at 1 mV 2.92, 4.53, 2.71, 1.90 ns at tt, ss_hot,
+       ff_hot, ff_cold (schematic 1.32, 2.03, 1.33, 0.87 ns). At ss_cold one
+       rising decision is missed within the bench's 4 ns strobe and comes
+       at the next (53.6 ns), against 1.54 ns on the schematic.
+     - ``signoff sim signoff/cmp.toml cmp_supply`` on 0ac6333, one corner a
+       call, and with ``--schematic``
+   * - divstep
+     - VFB 19.45 to 19.77 mV 2 ns after a 26 mV step, drift -0.007 to
+       -0.149 mV over the next 200 ns, divider current 0.59 to 1.38 uA at
+       the five corners
+     - ``signoff run signoff/divider.toml`` on 0ac6333
+
+The drawn comparator carries about 11 fF of wiring on each StrongARM output
+and 14.6 fF on each of the SR latch's outputs, against a few femtofarads on
+the schematic. Its strobe current and its decision time at 1 mV therefore
+miss the block budgets, and a compact core with shared guard rings and
+local straps is the next step for it. The converter's rows are met on it in
+the CI run (README).

@@ -293,12 +293,13 @@ The statistics of the samples are given in the table below.
 7 Area and drawn core
 =====================
 
-Only the power stage is drawn. The other blocks are estimated from their
-netlists: each transistor counts its gate and its source and drain areas,
-each rhigh its body and each standard cell its Liberty area, and MIM counts
-where it is larger than the devices under it. Wiring and spacing are not
-counted. The area by block is given in the table below, from ``make area``
-on 12faa29 (Cuyama-Split block results, section 5).
+The power stage, the comparator and the divider are drawn. The other
+blocks are estimated from their netlists: each transistor counts its gate
+and its source and drain areas, each rhigh its body and each standard cell
+its Liberty area, and MIM counts where it is larger than the devices under
+it. Wiring and spacing are not counted. The area by block is given in the
+table below, from ``make area`` on 0ac6333 (Cuyama-Split block results,
+section 5).
 
 .. list-table::
    :header-rows: 1
@@ -313,19 +314,37 @@ on 12faa29 (Cuyama-Split block results, section 5).
    * - cout
      - 0.996 mm2
      - estimated, 240 hv MOS cells under MIM
-   * - divider, lvlsh, cmp, ctrl, phasegen
-     - 0.009 mm2
+   * - divider
+     - 0.015 mm2
+     - drawn, as signoff measures it
+   * - cmp
+     - 0.011 mm2
+     - drawn, as signoff measures it
+   * - lvlsh, ctrl, phasegen
+     - 0.003 mm2
      - estimated
    * - converter
-     - 1.170 mm2
+     - 1.190 mm2
      - against 1 mm2 in the plan
 
 The output capacitor's MOS array sets the total, and the converter misses
-the plan's 1 mm2 by 0.17 mm2. The drawn power stage measures 577 x 286 um
-with its flying capacitors beside its switches, as shown below.
+the plan's 1 mm2 by 0.19 mm2. The drawn power stage measures 577 x 286 um
+with its flying capacitors beside its switches. The comparator is one
+mirror-symmetric row about its tail device, with the preamplifier's pair in
+common centroid and its loads side by side above it, and the 2 pF reference
+capacitor beside it. The divider's five serpentine units stand in one row
+with a dummy at each end and the top unit in the middle, over a shielded
+row of compensation capacitors. The characteristics in section 3 come from
+the sign-off run named there, in which only the power stage was drawn.
 
 .. image:: power_layout.png
    :alt: Drawn power stage with both flying capacitors
+
+.. image:: cmp_layout.png
+   :alt: Drawn comparator with its preamplifier and reference capacitor
+
+.. image:: divider_layout.png
+   :alt: Drawn divider with its compensation capacitors
 
 8 Real-number model
 ===================

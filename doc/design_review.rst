@@ -375,3 +375,82 @@ state in the project now.
        measures it and the rest estimated from the netlists.
      - ``tests/test_area.py``. The area table in the README and the block
        results.
+
+4 Review of the built specification
+===================================
+
+The converter with its model, controller bench, flow and datasheet was
+reviewed from a clean CI run under GNU time, its configurations and pending
+list, one conv run with its control nets saved, the same run under other
+simulator tolerances, a fresh clone, and cases that no bench ran. The table
+gives each finding with its state in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR1
+     - ``convmeas`` took the clock's half period and first edge from its own
+       defaults, so conv runs with 45.5 and 55.6 ns periods read 70 and 76 %
+       landed against 97 % at 20 MHz.
+     - a wrong figure with no error at another clock
+     - conv and iq write the half period and the first edge into their plan
+       files, and ``convmeas`` reads the clock only from the plan, or from
+       the command line where no plan is given, with no default.
+     - ``tests/test_convmeas.py``: a 45 ns record with a known landed share
+       (91.3 % read at its own clock, 70.5 % at a 20 MHz one), plans without
+       the clock or with it out of range, and the clock required without a
+       plan. A conv run at tt, 3.3 V, 1 mA and 45 ns reads 98.84 % landed,
+       1.20019 V, 20.97 mV and 64.93 % (``signoff sim`` on c10b7be, outside
+       CI).
+   * - BR2
+     - ``ci_time`` quoted only the run of 507.1 CPU minutes, while the same
+       tree took 206.7 on another machine, and looser tolerances stood in
+       the failure notes as an open lever.
+     - a cost row that moves with the machine
+     - ``ci_time`` and the README's cost table give both clean runs of
+       11dd328 with their machines, the counts behind them and this
+       change's clean run. The reltol 1e-3 result (bursts of three fires,
+       51 mV of ripple) is a design failure note, and no further tolerance
+       is tried.
+     - ``ci_time`` in ``signoff/pending`` and the README's cost table, each
+       naming its run and machine. Paired single ngspice runs of the conv
+       decks at tt, 3.3 V, before (11dd328) and after (0ac6333), four at a
+       time on an otherwise idle machine: 188.8 against 193.6 s at 1 mA
+       (75,079 against 77,751 iterations) and 259.6 against 271.4 s at
+       0.1 mA (110,930 against 115,484).
+   * - BR3
+     - Only the power stage was drawn, and the comparator's offset spread at
+       ff_hot (4.13 mV sigma) was 1.3 to 1.7 times the other corners'.
+     - the tightest margin rested on a schematic
+     - The comparator and the divider are drawn, each signed off on its own,
+       and every converter row runs on their extractions. The preamplifier
+       runs at twice the current with 1 um wide loads of half the
+       resistance, so pfb and pref hold against the StrongARM's kick. The
+       level shifter and the phase generator, and then the output
+       capacitor, are drawn next.
+     - ``signoff/cmp.toml`` (systematic offset of the drawn comparator at
+       every corner) and ``signoff/divider.toml`` (VFB drift after a step),
+       each with a planted layout fault, pass in CI, and cmp_offset runs on
+       the drawn comparator and divider. 200 samples at ff_hot
+       (``signoff sim ... cmpofs --corner ff_hot --samples 200`` on
+       0ac6333, outside CI): sigma 2.99 mV, mean +/- 3 sigma -8.71 to
+       +9.24 mV, every sample finished. Block results, section 8.
+   * - BR4
+     - The crossings were last run on 77fa164, before four blocks changed,
+       and ``cmp_supply`` had never run there.
+     - the corners counted as closed on blocks no longer in the product
+     - ``make crossings`` runs every short block bench, ``cmp_supply``
+       included, with the drawn power stage, comparator and divider
+       extracted.
+     - The crossing table of the block results, from ``make crossings`` on
+       0ac6333, every bench at the four crossings. Two misses are listed in
+       ``signoff/pending``: the dead time at the cold 3.6 V crossings (0.83
+       and 0.86 ns against 1 ns) and the drawn comparator's strobe current
+       and decision at 1 mV (``cmp_strobe``). The divider's drift is met at
+       every crossing (-0.149 to +0.002 mV).

@@ -4,23 +4,11 @@
 
 drc off
 file mkdir build/layout/divider
+source layout/draw.tcl
 cd build/layout/divider
 file delete -force ../divider.gds {*}[glob -nocomplain *.mag]
 
 # ---- Drawing helpers ----
-
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layers x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    foreach layer $layers { paint $layer }
-}
-
-proc stack {layers x y {half 0.2}} {
-    rect $layers [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 proc clear {layer x1 y1 x2 y2} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
@@ -28,27 +16,6 @@ proc clear {layer x1 y1 x2 y2} {
 }
 
 # ---- Device cells ----
-
-# Generated cell geometry in um, read back from its .mag
-proc shapes {cell} {
-    set layer ""
-    set scale 0.01
-    set found [dict create]
-    set handle [open $cell.mag]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> n d]} { set scale [expr {0.01 * $n / $d}] }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend found $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                                            [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-        }
-        if {[regexp {^rlabel (\S+) (\S+) (\S+) \S+ \S+ \S+ (\S+)} $line -> on x y name]} {
-            dict set found label:$name [list [expr {$x * $scale}] [expr {$y * $scale}]]
-        }
-    }
-    close $handle
-    return $found
-}
 
 # Every string unit and dummy is one serpentine of eight legs, as in the
 # schematic, so that the extraction holds one resistor a unit. The

@@ -4,6 +4,7 @@
 
 drc off
 file mkdir build/layout
+source layout/draw.tcl
 cd build/layout
 
 # A power.mag left from an earlier run would be loaded and drawn over.
@@ -112,47 +113,6 @@ foreach {name type w l nf even gate odd} [concat $switches [unitB $switches] $dr
 }
 set devices {}
 foreach name $placement { lappend devices {*}[dict get $table $name] }
-
-# ---- Drawing helpers ----
-
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layers x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    foreach layer $layers { paint $layer }
-}
-
-proc stack {layers x y {half 0.2}} {
-    rect $layers [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Generated cell geometry in um, read back from its .mag
-proc shapes {cell} {
-    set layer ""
-    set found [dict create]
-    set handle [open $cell.mag]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend found $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                                            [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
-        }
-    }
-    close $handle
-    return $found
-}
-
-proc extent {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $rects {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
 
 # ---- Device cells ----
 

@@ -31,10 +31,14 @@ CLK --+--> [phasegen] --P1,P1B,P2,P2B--> [power: unit A, unit B] ---+--- [cout]
 Each block is one SPICE subcircuit under `ip/`, and `ip/cuyama.spice` only
 connects them. The controller netlist `ip/ctrl.spice` is generated from
 `rtl/ctrl.sv` by Yosys and `scripts/ctrl_netlist.py` (`make ctrl-update`).
-The converter benches run the drawn power stage as a capacitance-only
+The power stage, the comparator and the divider are drawn, each by one
+Magic script under `layout/`, and each is signed off on its own
+(`signoff/power.toml`, `signoff/cmp.toml`, `signoff/divider.toml`). The
+converter benches run their capacitance-only extractions: the comparator's
+and the divider's as signoff extracts them, and the power stage's as an
 extraction in which each transistor's parallel fingers are one instance with
 `M=n` (92 transistors in place of the 162 that Magic lists finger by
-finger); signoff matches it against the schematic in every run.
+finger), which signoff matches against the schematic in every run.
 
 The blocks are listed in the table below.
 
@@ -43,8 +47,8 @@ The blocks are listed in the table below.
 | power | `ip/power.spice`, drawn by `layout/power.tcl`, extracted by `layout/power_pex.tcl` | sg13_hv, cap_cmim | Two units of S1 to S4 with final drivers, 60 pF flying capacitor each |
 | phasegen | `ip/phasegen.spice` | sg13_hv | Double-edge toggle from two clock-steered latches, break-before-make phases, pre-drivers |
 | lvlsh | `ip/lvlsh.spice` | sg13_hv, sg13_lv, rhigh, cap_cmim | CLKP pulse, FIRE up-shifter, supervisor (V_on and overvoltage) |
-| cmp | `ip/cmp.spice` | sg13_lv, rhigh, cap_cmim | Preamplifier, StrongARM latch and SR latch |
-| divider | `ip/divider.spice` | rhigh, cap_cmim | Compensated 4/5 feedback divider of five bent rhigh units |
+| cmp | `ip/cmp.spice`, drawn by `layout/cmp.tcl` | sg13_lv, rhigh, cap_cmim | Preamplifier, StrongARM latch and SR latch |
+| divider | `ip/divider.spice`, drawn by `layout/divider.tcl` | rhigh, cap_cmim | Compensated 4/5 feedback divider of five bent rhigh units |
 | ctrl | `ip/ctrl.spice` | sg13g2_stdcell | Pulse-skipping decision, generated from `rtl/ctrl.sv` |
 | cout | `ip/cout.spice` | sg13_hv, cap_cmim | 5.35 nF output capacitor (tt), hv MOS of 240 repeated cells under MIM |
 
@@ -154,7 +158,7 @@ The other commands are listed in the table below.
 | `make blocks CORNER=tt` | Every block bench at one corner, printed to `build/blocks/CORNER.txt` |
 | `make BENCH CORNER=ss_cold` | One block bench (`pwr_plates`, `divstep`, `sup_release`, ...) at one corner |
 | `make crossings` | Block benches where the ranges cross (`signoff/crossings.toml`), outside CI |
-| `make layout` | The drawn power stage, `build/layout/power.gds`; `make layout-plot` redraws `doc/power_layout.png` |
+| `make layout` | The drawn power stage, comparator and divider, `build/layout/*.gds`; `make layout-plot` redraws `doc/power_layout.png`, `doc/cmp_layout.png` and `doc/divider_layout.png` |
 | `make area` | The converter's area by block, drawn or estimated, against 1 mm2 |
 | `make model` | The model against the transistors at the five corners, then the model's long records (load sweep, 1 ms of load steps, line steps) in `build/model` |
 | `make model-mc` | The model's 1000-draw Monte Carlo at 3.0 V and the slow corners |
@@ -191,7 +195,7 @@ The project needs the tools below on the PATH, and the IHP SG13G2 kit under
 | Yosys (with read_slang) | Synthesis of the controller |
 | Icarus Verilog | The model, the controller's bench and reset test, and its decision-rule test |
 | Python 3 with pytest | Measurement code, netlist writer and their tests |
-| Magic, netgen, KLayout | The drawn power stage, its DRC, LVS and extraction (through `signoff`) and its picture |
+| Magic, netgen, KLayout | The drawn power stage, comparator and divider, their DRC, LVS and extraction (through `signoff`) and their pictures |
 | OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | The controller's place and route and its timing |
 | Verilator | Checked by CI, used by no bench |
 
