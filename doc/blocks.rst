@@ -315,6 +315,11 @@ time, user plus system, other runs sharing the cores).
      - 10
      - 204 s
 
+A fresh clone of 3bac768 (``make typ`` with an empty HOME, nothing built,
+outside CI) built the drawn power stage, comparator and divider, the merged
+extraction and the controller netlist, and read 1.2001 V, 20.96 mV, 64.86 %
+and 561.1 uA at tt, 3.3 V and 1 mA, in 261 s of CPU time and 4 min 22 s.
+
 5 Area
 ======
 

@@ -194,6 +194,26 @@ kept when the fix lands, so the same slip is not made twice.
        (-0.007 to -0.149 mV on the serpentine units, ``signoff run`` of the
        divider), which leaves the 2 ns step short. Both cannot be met with
        capacitors to VSS.
+   * - With the comparator and the divider extracted, the start-up peak rose
+       to 1.2932 V at ff_cold and 1.3008 V at ss_cold and 3.6 V (CI run of
+       3bac768), against 1.2539 V at ff_cold and at most 1.2559 V anywhere
+       on their schematics (CI run of 80fc083), past the plan's 1.28 V and
+       within the specification's 1.32 V.
+     - Mostly the drawn divider, whose VFB lands 1.0 to 1.35 mV short of
+       ratio after a fast step and recovers over about 100 ns. Its lag
+       during the start-up ramp is the likely path, which was not traced
+       further. At ff_cold and 3.6 V the
+       peak reads 1.2538 V with the divider's schematic and the comparator
+       extracted, and 1.2741 V with the comparator's schematic and the
+       divider extracted (``signoff sim`` outside CI on 3bac768 with one
+       block's layout taken out of the configuration).
+     - Not mended in this change, which had no CI run left for it. A smaller
+       C_bottom is the lever: with Xcbot 15 um wide in place of 22 um, VFB's
+       step at 2 ns reads 20.73, 20.57 and 20.85 mV at tt, ss_cold and
+       ff_hot, the drift -0.29, -0.31 and -0.26 mV, and the start-up peak
+       at ff_cold and 3.6 V 1.2325 V (``signoff sim`` outside CI on
+       3bac768 with the divider changed). It is listed in
+       ``signoff/pending`` with the plan's 1.28 V.
 
 3 Level shifter and supervisor
 ==============================

@@ -65,10 +65,13 @@ netlist that signoff gives. The table below lists them.
      - capacitance, and the output domain's draw with the level shifter's
        share from ``model_stage``
 
-The divider's ratio is taken as drawn (4/5), so a slip in the divider moves
-the transistors' output and not the model's. The planted fault
-``divider_bottom_unit_shorted`` gave model_err of 30.9 to 75.1 mV at the
-five corners in the CI sign-off run of 80fc083.
+The divider's ratio is taken as designed (4/5), so a slip in the drawn
+divider moves the transistors' output and not the model's. The planted
+fault ``divider_bottom_unit_shorted``, now a slip in the divider's layout
+script that joins one unit to VSS, gave model_err of 31.5 to 76.0 mV at the
+five corners in the CI sign-off run of 3bac768 (30.9 to 75.1 mV as a
+schematic fault in the run of 80fc083). In that run model_err itself read
+0.86 to 2.03 mV with the comparator and the divider extracted.
 
 3 Agreement with the transistors
 ================================

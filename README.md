@@ -55,88 +55,119 @@ The blocks are listed in the table below.
 ## 2 Results
 
 The figures below come from one `signoff run` of the whole configuration in
-CI (`.ci/run`) on a clean clone of commit 80fc083. The power stage runs as
-its capacitance-only extraction from the drawn layout (`make layout`), and
-the other blocks as schematics with junction areas and estimated wire loads.
-Every figure of the converter benches is the same as in the earlier CI run of
-e4ce173, which ran the same circuits. Rows that are not met, or that could
-not be measured, are listed in `signoff/pending` with their reasons.
+CI (`.ci/run`) on a clean clone of commit 3bac768. The power stage, the
+comparator and the divider run as their capacitance-only extractions from
+the drawn layouts (`make layout`), and the other blocks as schematics with
+junction areas and estimated wire loads. Rows that are not met, or that
+could not be measured, are listed in `signoff/pending` with their reasons.
 
 The rows of the specification are summarised in the table below.
 
-| Row | Limit | Figure (power stage extracted) | Status |
+| Row | Limit | Figure (power stage, comparator and divider extracted) | Status |
 |---|---|---|---|
-| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.1996 V | met |
-| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1998 to 1.2128 V in all 20 runs | met |
-| ripple (same runs) | 80 mV or less | 12.8 to 31.4 mV | met |
-| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.2 (ss_hot) to 60.9 % (ff_cold) | met |
-| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.2128 V (ss_hot) to 1.2610 V (ff_cold) | met |
+| typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.2001 V | met |
+| vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1984 to 1.2125 V in all 20 runs | met |
+| ripple (same runs) | 80 mV or less | 12.6 to 29.8 mV | met |
+| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.0 (ss_hot) to 60.7 % (ff_cold) | met |
+| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.2126 V (ss_hot) to 1.2608 V (ff_cold) | met |
 | startup_time (1.2 kohm) | 10 us or less | 1.14 to 1.63 us | met |
-| startup_peak | 1.32 V or less | 1.2249 to 1.2539 V | met |
-| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | -12.85 to +11.92 mV at ff_hot (sigma 4.13 mV), 2.38 to 3.17 mV sigma elsewhere | met |
-| iq_noload (tt) | 50 uA or less | 10.74 uA over one fire interval | met |
-| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1850 to 1.2260 V | met |
-| model_err (model against transistors, 1 mA) | 15 mV or less | 0.17 (ss_hot) to 1.92 mV (tt) | met |
-| ctrl_bench (failures around the model) | 0 | 0 over 192,119 edges | met |
+| startup_peak | 1.32 V or less | 1.2519 to 1.2932 V (ff_cold) | met |
+| cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | -9.66 to +8.49 mV at ff_hot (sigma 3.02 mV), 2.12 to 2.72 mV sigma elsewhere | met |
+| iq_noload (tt) | 50 uA or less | 12.70 uA over one fire interval | met |
+| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1861 to 1.2263 V | met |
+| model_err (model against transistors, 1 mA) | 15 mV or less | 0.86 to 2.03 mV (ff_hot) | met |
+| ctrl_bench (failures around the model) | 0 | 0 | met |
 | ctrl_reset (unknown outputs after reset, RTL and gates) | 0 | 0 | met |
 | flow_drc (routing violations) | 0 | 0 | met |
 | flow_slack_slow, flow_slack_fast (5 % derate) | 0 ns or more | 0.244 ns, 0.072 ns (hold) | met |
-| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 69.51 % | met (stretch) |
+| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 69.29 % | met (stretch) |
 | model_yield (stretch, 3.0 V, slow corners) | 99.7 % or more | 100 % of 1000 draws at ss_cold and ss_hot | met (stretch) |
 
 The project's own rows, unlocked, are below.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup_time_vin_* and startup_peak_vin_* (the other input voltage at each corner) | 10 us, 1.32 V | 1.17 to 1.50 us, peaks 1.2171 to 1.2559 V | met |
-| force_noload_guard (3.6 V, no load, forced) | 1.5 V or less | 1.4676 V (ff_hot) to 1.4864 V (ss_hot) | met |
+| startup_time_vin_* and startup_peak_vin_* (the other input voltage at each corner) | 10 us, 1.32 V | 1.17 to 1.50 us, peaks 1.2441 to 1.3008 V | met |
+| force_noload_guard (3.6 V, no load, forced) | 1.5 V or less | 1.4700 V to 1.4862 V (ss_hot) | met |
+
+The drawn blocks have their own sign-off runs in the same CI run, each
+SIGNOFF PASS with DRC, LVS, extraction, its row and its planted layout
+fault: `signoff/power.toml` (largest switch resistance at ss_hot),
+`signoff/cmp.toml` (systematic offset of the drawn comparator at every
+corner, 0.090 to 0.096 mV at the output) and `signoff/divider.toml` (VFB
+drift after a 26 mV step at every corner, -0.007 to -0.149 mV). The
+converter's planted faults are caught: swapped comparator inputs give
+1.2770 V at tt, a divider unit drawn to VSS gives a model error of 31.5 to
+76.0 mV, and the controller fault 22,942 bench failures.
+
+The start-up peaks and the no-load input current moved with the drawn
+blocks: the highest start-up peak is 1.3008 V at ss_cold and 3.6 V against
+1.2559 V on the schematics of the comparator and the divider (CI run of
+80fc083), and the no-load input current is 12.70 uA against 10.74 uA. The
+drawn comparator's wiring raises its strobe charge (`cmp_strobe` in
+`signoff/pending`), and efficiency at 0.1 mA is about 1.3 points lower at
+tt and 3.3 V (55.87 % on 0ac6333 against 57.23 % on 11dd328, single
+`signoff sim` runs outside CI).
 
 At 1 mA the converter fires one phase pair every few clock edges, in bursts of
 one fire at 3.6 V and of two or three at 3.0 V. conv also prints VOUT at the
-comparator's sample after each burst and at the burst's peak: 88.1 to 99.7 %
+comparator's sample after each burst and at the burst's peak: 89.4 to 99.7 %
 of a burst has landed by the next sample at 1 mA. Efficiency is measured
 between equal levels of VOUT just before two fires, so it no longer moves by
 a point with the window's start (design failures, section 5).
 
 The converter's area is given by block in the table below, from `make area`
-on 12faa29. Only the power stage is drawn
-(`doc/power_layout.png`, 577 x 286 um with its flying capacitors).
+on 0ac6333. The power stage (`doc/power_layout.png`, 577 x 286 um with its
+flying capacitors), the comparator (`doc/cmp_layout.png`) and the divider
+(`doc/divider_layout.png`) are drawn.
 
 | Block | Area | Source |
 |---|---|---|
 | power | 0.165 mm2 | drawn (signoff's figure) |
 | cout | 0.996 mm2 | estimated, 240 hv MOS cells under MIM |
-| divider, lvlsh, cmp, ctrl, phasegen | 0.009 mm2 | estimated |
-| converter | 1.170 mm2 | against 1 mm2 in the plan |
+| divider | 0.015 mm2 | drawn (signoff's figure) |
+| cmp | 0.011 mm2 | drawn (signoff's figure) |
+| lvlsh, ctrl, phasegen | 0.003 mm2 | estimated |
+| converter | 1.190 mm2 | against 1 mm2 in the plan |
 
-The cost of that run is given by bench in the table below, as the minutes
-from each run's start to its log's end, summed over the bench's runs. With
-one run a core and nothing else on the machine, these are CPU minutes.
+The cost of the CI run of 3bac768 is given by bench in the table below, as
+the minutes from each run's start to its log's end, summed over the bench's
+runs, with one run a core on 8 cores.
 
 | Bench | Runs | Run-minutes | Longest run |
 |---|---|---|---|
-| conv | 21 | 147.2 | 12.6 min (ff_cold, 3.6 V, 0.1 mA) |
-| startup | 11 | 118.4 | 19.2 min (ss_cold) |
-| step | 5 | 66.2 | 15.5 min (ss_cold) |
-| force | 10 | 51.5 | 6.9 min (ss_cold, 3.0 V, 2 mA) |
-| model | 5 | 33.4 | 10.1 min (ff_cold) |
-| iq | 1 | 17.2 | 17.2 min |
-| cmpofs | 200 | 16.9 | 0.2 min |
-| model_mc | 2 | 16.0 | 8.1 min (ss_hot) |
-| flow | 1 | 1.3 | 1.3 min |
-| ctrl_tb | 1 | 0.7 | 0.7 min |
-| planted faults | 7 | 37.6 | 6.5 min (model at ff_hot, divider fault) |
+| conv | 21 | 87.0 | 7.0 min (ff_hot, 3.6 V, 0.1 mA) |
+| startup | 11 | 83.6 | 16.9 min (ss_cold) |
+| step | 5 | 39.7 | 9.1 min (ss_cold) |
+| force | 10 | 29.3 | 3.6 min (tt, 3.0 V, 2 mA) |
+| model | 5 | about 19.7 | 5.1 min (ff_cold) |
+| iq | 1 | 10.7 | 10.7 min |
+| model_mc | 2 | about 10.6 | 5.6 min (ss_cold) |
+| cmpofs | 200 | 9.8 | 0.1 min |
+| flow | 1 | 0.7 | 0.7 min |
+| ctrl_tb | 1 | 0.4 | 0.4 min |
+| planted faults | 3 | 725 s of the run's wall time | 12.1 min (the divider fault's five model runs) |
 
-The whole `.ci/run` took 79.9 minutes on 8 cores and 507.1 CPU minutes (user
-plus system time from GNU time, empty HOME, nothing else on the machine),
-against 200 CPU minutes, 30 minutes and 10 minutes a run (`ci_time` in
-`signoff/pending`). On a machine of 2 cores it would take more than four
-hours. At tt a skip edge of the converter costs 176 accepted time points and
-a fire edge 509, against 100 and 300 aimed at. The converter deck holds 382
-transistors (114 of them in the controller's standard cells), 13 rhigh and 63
-cap_cmim instances. Looser simulator tolerances cut a skip edge to 70 to 110
-points but stopped nearly every run they were tried on (design failures,
-section 5).
+The whole `.ci/run` of 3bac768 took 54.2 minutes on 8 cores and 320.0 CPU
+minutes (19,129.7 s user and 71.9 s system from GNU time, empty HOME,
+nothing else on the machine). The same run of 11dd328, with only the power
+stage drawn, took 206.7 CPU minutes and 37.8 minutes on the machine of the
+review of the built specification and 507.1 CPU minutes and 79.9 minutes on
+the machine of 80fc083. All three stand against 200 CPU minutes, 30 minutes
+and 10 minutes a run (`ci_time` in `signoff/pending`). Machines differ by
+2.5 times, so a change is judged by counts and by paired runs on one
+machine. At tt, 3.3 V and 1 mA a skip edge costs 185.4 accepted time points
+and a fire edge 509.4 (176.7 and 508.6 before the comparator and the divider
+were drawn), and the run takes 77,751 Newton iterations (75,079). Run four
+at a time on an otherwise idle machine, the conv decks of 11dd328 and
+0ac6333 at tt and 3.3 V took 188.8 and 193.6 s at 1 mA and 259.6 and
+271.4 s at 0.1 mA, 2.6 and 4.5 % more. Start-up costs more: at ss_cold and
+3.0 V the run of 3bac768 took 14.5 minutes against 11.0 and 12.2 minutes
+for two runs of 11dd328, three to five runs at a time on one machine. Its
+peak comes 175 ns later and higher (1.2650 against 1.2278 V). Where that
+run spends its time was not traced. reltol 1e-4 is needed
+for the comparator's accuracy (design failures, section 5), so the cost
+comes down through fewer devices and fewer events at an edge.
 
 ## 3 Use
 
