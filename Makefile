@@ -41,7 +41,8 @@ ctrl-update: build/ctrl/ctrl.spice
 
 # Every target that simulates builds the drawn power stage and the controller
 # netlist first, because the converter benches run the stage's extraction.
-LAYOUTS    := build/layout/power.gds build/layout/cmp.gds build/layout/divider.gds
+DRAWN      := power cmp divider
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 SIM_INPUTS := $(LAYOUTS) build/layout/power_pex.spice build/ctrl/ctrl.spice
 
 typ: $(SIM_INPUTS)
@@ -103,8 +104,6 @@ layout: $(LAYOUTS)
 # estimated from the netlists
 AREA_NETLISTS := ip/cout.spice ip/phasegen.spice ip/lvlsh.spice ip/cmp.spice \
                  ip/divider.spice ip/ctrl.spice
-
-DRAWN := power cmp divider
 
 area: $(LAYOUTS)
 	for block in $(DRAWN); do \

@@ -49,16 +49,6 @@ set ports      {VOUT VSS CLKP VFB VREF DEC}
 
 # ---- Drawing helpers ----
 
-# Rectangles of a layer that hold the point x
-proc column {rects x} {
-    set found {}
-    foreach r $rects {
-        lassign $r a - c
-        if {$a - 0.001 <= $x && $x <= $c + 0.001} { lappend found $r }
-    }
-    return $found
-}
-
 # Stripes of a layer, as the x ranges of touching rectangles, left to right
 proc stripes {rects} {
     set found {}
@@ -125,24 +115,12 @@ proc mos {type w l nf open args} {
     return $named
 }
 
-# The generator leaves a gap in the poly between the last leg of a serpentine
-# and its contact, so the poly is drawn on to the leg here.
 proc rhigh {w l b} {
     set named [string map {. p} rhigh_w${w}_l${l}_b$b]
     set cell [magic::gencell_makecell sg13g2::rhigh w $w l $l nx [expr {$b + 1}] snake 1 bar 0 guard 1 \
         end_spacing 0.7 res_diff_spacing 0.7]
     cellname rename $cell $named
-    writeall force $named
-    set geom [shapes $named]
-    load $named
-    foreach end {R1 R2} {
-        set x [lindex [dict get $geom label:$end] 0]
-        set leg [lindex [lsort -real -index 1 [column [dict get $geom xpolyres] $x]] 0]
-        set top [lindex [extent [column [dict get $geom poly] $x]] 3]
-        lassign $leg x1 y1 x2
-        if {$top < $y1 - 0.001} { rect poly $x1 $top $x2 $y1 }
-    }
-    writeall force $named
+    set geom [close_serpentine $named]
     lassign [extent [concat [dict get $geom xpolyres] [dict get $geom poly] [dict get $geom polycont]]] x1 y1 x2 y2
     dict set ::markBoxes ${named}_marks [list [snap [expr {$x1 - 0.18}]] [snap [expr {$y1 - 0.18}]] \
                                               [snap [expr {$x2 + 0.18}]] [snap [expr {$y2 + 0.18}]]]

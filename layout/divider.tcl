@@ -18,30 +18,10 @@ proc clear {layer x1 y1 x2 y2} {
 # ---- Device cells ----
 
 # Every string unit and dummy is one serpentine of eight legs, as in the
-# schematic, so that the extraction holds one resistor a unit. The
-# generator leaves a gap in the poly between an end leg and its contact,
-# which is closed here; without it both ends extract as one node.
+# schematic, so that the extraction holds one resistor a unit.
 set cell [magic::gencell_makecell sg13g2::rhigh w 2 l 52.8 nx 8 snake 1 guard 0 bar 0]
 cellname rename $cell divider_rhigh
-writeall force divider_rhigh
-set geom [shapes divider_rhigh]
-load divider_rhigh
-foreach end {R1 R2} {
-    set x [lindex [dict get $geom label:$end] 0]
-    set legBottom 1e9
-    foreach r [dict get $geom xpolyres] {
-        lassign $r a b c
-        if {$a - 0.001 <= $x && $x <= $c + 0.001 && $b < $legBottom} { set legBottom $b; set leg $r }
-    }
-    set reach -1e9
-    foreach r [dict get $geom poly] {
-        lassign $r a b c d
-        if {$a - 0.001 <= $x && $x <= $c + 0.001 && $d <= $legBottom + 0.001} { set reach [expr {max($reach, $d)}] }
-    }
-    lassign $leg x1 y1 x2
-    if {$reach < $y1 - 0.001} { rect poly $x1 $reach $x2 $y1 }
-}
-writeall force divider_rhigh
+close_serpentine divider_rhigh
 
 # MIM units: w is the size along x, l along y
 set topSide    25.8

@@ -45,3 +45,32 @@ proc extent {rects} {
     }
     return [list $x1 $y1 $x2 $y2]
 }
+
+# Rectangles of a layer that hold the point x
+proc column {rects x} {
+    set found {}
+    foreach r $rects {
+        lassign $r a - c
+        if {$a - 0.001 <= $x && $x <= $c + 0.001} { lappend found $r }
+    }
+    return $found
+}
+
+# The kit's rhigh generator leaves a gap in the poly between an end leg of a
+# serpentine and its contact, and Magic then extracts both ends as one node.
+# The poly is drawn on to the leg here. Returns the cell's geometry as
+# generated.
+proc close_serpentine {cell} {
+    writeall force $cell
+    set geom [shapes $cell]
+    load $cell
+    foreach end {R1 R2} {
+        set x [lindex [dict get $geom label:$end] 0]
+        set leg [lindex [lsort -real -index 1 [column [dict get $geom xpolyres] $x]] 0]
+        set top [lindex [extent [column [dict get $geom poly] $x]] 3]
+        lassign $leg x1 y1 x2
+        if {$top < $y1 - 0.001} { rect poly $x1 $top $x2 $y1 }
+    }
+    writeall force $cell
+    return $geom
+}
