@@ -454,3 +454,53 @@ gives each finding with its state in the project now.
        and 0.86 ns against 1 ns) and the drawn comparator's strobe current
        and decision at 1 mV (``cmp_strobe``). The divider's drift is met at
        every crossing (-0.149 to +0.002 mV).
+
+5 Review of the light-load mode
+===============================
+
+The light-load mode of the plan was reviewed before it is built. Its findings
+are fixed in the plan, and the mode, with the tests below, lands after the
+clock path is made cheaper and drawn. None of these tests exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LL1
+     - Gating the phase generator's clock with FIRE_HV would move its two
+       latches on FIRE_HV's own edges and toggle phi a second time.
+     - second fires at every load
+     - The phase generator is not gated. It has no gate today.
+     - fire_timing (0 errors at the four crossings on 0ac6333) and fires
+       per burst from conv in CI. The gated mode's own run is not built.
+   * - LL2
+     - Holding the down-shifted clock makes an extra CLKP pulse when the
+       gate changes while CLK's level differs from the held one.
+     - extra strobes and double fires at light load
+     - Gate after the XOR, or hold over an even number of edges and release
+       only at equal levels.
+     - Not built yet: a level shifter bench that toggles the enable at every
+       phase and counts CLKP pulses, and the controller's bench with
+       decisions at every K-th edge.
+   * - LL3
+     - 5 uA of no-load input current is out of reach with K = 4.
+     - a budget no K can meet
+     - 6.5 uA at tt for K = 4, set again from the measured split by block.
+     - Not built yet: iq at tt with the mode, and the split of the no-load
+       current by block.
+   * - LL4
+     - iq stops at 8 us and would see one fire in the mode.
+     - iq_noload fails at the mode's first landing
+     - The iq run is sized from the interval in the mode.
+     - Not built yet: iq_noload at tt in CI with its run's CPU time.
+   * - LL5
+     - With S = 8 the mode engages at 0.5 mA and 3.6 V and after start-up.
+     - mode churn at mid loads
+     - S of 13 or more.
+     - Not built yet: the controller's bench at 0.5 mA and 3.6 V, and conv
+       at 0.5 mA and 3.6 V with no entry.
