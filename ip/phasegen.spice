@@ -6,12 +6,11 @@
 
 * ---- Clock input ----
 
-* Input buffer, fanout about 3
-XCKI1n      ckb     CLK     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKI1p      ckb     CLK     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-* Twelve transmission-gate gates on each clock phase
-XCKI2n      ck      ckb     VSS     VSS  sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XCKI2p      ck      ckb     VIN     VIN  sg13_hv_pmos w=2u     l=0.4u  ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* CLK itself clocks the latches and the output mux, and one inverter gives
+* ckb, so a skip edge charges only ckb from VIN. CLK carries 2.7 um of gate,
+* less than the 3 um of the two-stage buffer that this replaced.
+XCKI1n      ckb     CLK     VSS     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ minimum, six minimum gates of load
+XCKI1p      ckb     CLK     VIN     VIN  sg13_hv_pmos w=0.6u   l=0.4u  ng=1  as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 
 * ---- Toggle stage ----
 
@@ -28,37 +27,39 @@ XMXSn       dnext   fireb   phi     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=
 XMXSp       dnext   fire    phi     VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * The state is sampled straight at both clock edges by two latches and a
-* clock-steered output, so a skip edge switches only the clock buffer and
+* clock-steered output, so a skip edge switches only ckb and the
 * transmission-gate gates, with no delay chain or edge pulse. The new phi
 * reaches dnext through the mux, two inverters and the next-state gate, well
 * after the latch that sampled it has closed.
 
-* Rising-edge latch, open while CLK is low
-XLRn        r1      ckb     dnext   VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XLRp        r1      ck      dnext   VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* Rising-edge latch, open while CLK is low. Minimum clocked gates and
+* keeper, forward inverter sized to drive the mux and the keeper.
+XLRn        r1      ckb     dnext   VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLRp        r1      CLK     dnext   VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 XLRIn       r2      r1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XLRIp       r2      r1      VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XLRFn       r1f     r2      VSS     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 XLRFp       r1f     r2      VIN     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XLRKn       r1      ck      r1f     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLRKn       r1      CLK     r1f     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 XLRKp       r1      ckb     r1f     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 
-* Falling-edge latch, open while CLK is high
-XLFn        f1      ck      dnext   VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XLFp        f1      ckb     dnext   VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* Falling-edge latch, open while CLK is high, sized as the other
+XLFn        f1      CLK     dnext   VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLFp        f1      ckb     dnext   VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 XLFIn       f2      f1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XLFIp       f2      f1      VIN     VIN  sg13_hv_pmos w=1u     l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XLFFn       f1f     f2      VSS     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 XLFFp       f1f     f2      VIN     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 XLFKn       f1      ckb     f1f     VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XLFKp       f1      ck      f1f     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XLFKp       f1      CLK     f1f     VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 
 * Output, the rising-edge latch while CLK is high and the other while low.
-* Both hold the same level on a skip edge.
-XOMRn       s1      ck      r2      VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XOMRp       s1      ckb     r2      VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XOMFn       s1      ckb     f2      VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XOMFp       s1      ck      f2      VIN  sg13_hv_pmos w=0.5u   l=0.4u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* Both hold the same level on a skip edge. Minimum gates, since s1 drives a
+* single inverter.
+XOMRn       s1      CLK     r2      VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XOMRp       s1      ckb     r2      VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XOMFn       s1      ckb     f2      VSS  sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XOMFp       s1      CLK     f2      VIN  sg13_hv_pmos w=0.3u   l=0.4u  ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u
 
 * phi is the state bit
 XSIn        phi     s1      VSS     VSS  sg13_hv_nmos w=0.5u   l=0.45u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
