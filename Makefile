@@ -13,9 +13,9 @@ SIM     := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 BLOCK_BENCHES := pwr_ron pwr_plates pwr_charge pg_dead divstep cmp_supply \
                  sup_release lvlsh_pulse ov_guard cout_leak cout_packet fire_timing \
-                 brownout
+                 brownout iq_split
 
-.PHONY: all ctrl ctrl-update typ corners mc blocks test unit signoff pending \
+.PHONY: all ctrl ctrl-update typ corners iq-corners mc blocks test unit signoff pending \
         crossings layout layout-plot area model model-mc ctrl-tb flow datasheet $(BLOCK_BENCHES) clean
 
 all: ctrl
@@ -51,16 +51,31 @@ typ: $(SIM_INPUTS)
 corners: $(SIM_INPUTS)
 	$(SIM) conv --corner tt,ss_cold,ss_hot,ff_hot,ff_cold
 
+# No-load input current at every corner, outside CI, about ten minutes a
+# corner on one core each
+IQ_RUN := build/iq_corners/run
+
+iq-corners: $(SIM_INPUTS)
+	mkdir -p build/iq_corners
+	$(SIM) iq --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5 --out $(IQ_RUN) \
+	    | tee build/iq_corners/iq.txt
+
 mc: $(SIM_INPUTS)
 	$(SIM) cmpofs --corner tt --samples 40
 
+# pwr_charge separates the final drivers' charge from the S1 currents by
+# the schematic's device names, which the extraction does not keep, so it
+# runs on the schematics.
+SCHEMATIC_BENCHES := pwr_charge
+
 $(BLOCK_BENCHES): $(SIM_INPUTS)
-	$(SIM) $@ --corner $(CORNER) -j 1
+	$(SIM) $@ --corner $(CORNER) -j 1 $(if $(filter $@,$(SCHEMATIC_BENCHES)),--schematic)
 
 blocks: $(SIM_INPUTS)
 	mkdir -p build/blocks
 	for bench in $(BLOCK_BENCHES); do \
-	    $(SIM) $$bench --corner $(CORNER) -j 1 --out build/blocks/$$bench.$(CORNER) \
+	    case " $(SCHEMATIC_BENCHES) " in *" $$bench "*) flags=--schematic ;; *) flags= ;; esac ; \
+	    $(SIM) $$bench --corner $(CORNER) -j 1 $$flags --out build/blocks/$$bench.$(CORNER) \
 	        | grep -v '^Not a sign-off' ; \
 	done | tee build/blocks/$(CORNER).txt
 
@@ -73,7 +88,7 @@ CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_fastrc ff_cold_slowrc
 crossings: $(SIM_INPUTS)
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	    signoff sim signoff/crossings.toml $(filter-out pwr_charge brownout,$(BLOCK_BENCHES)) \
+	    signoff sim signoff/crossings.toml $(filter-out pwr_charge brownout iq_split,$(BLOCK_BENCHES)) \
 	        --corner $$corner -j 3 --out build/crossings/$$corner \
 	        | grep -v '^Not a sign-off' ; \
 	done | tee build/crossings.txt
@@ -164,17 +179,20 @@ flow:
 # ---- Datasheet ----
 
 # The plots need matplotlib, which no other target uses, so they run from a
-# venv of their own. The model runs and the sign-off run are made only when
-# they are absent, because they take ten minutes and an hour. signoff run
-# stays off the lines that call $(MAKE), which make -n executes.
+# venv of their own. The model runs, the no-load runs and the sign-off run
+# are made only when they are absent, because they take ten minutes to an
+# hour. signoff run stays off the lines that call $(MAKE), which make -n
+# executes.
 SIGNOFF_RUN   ?= build/signoff/cuyama
 SIGNOFF_LABEL ?= sign-off run in $(SIGNOFF_RUN)
 MODEL_LABEL   ?= make model in build/model
 RECORDS_LABEL ?= $(MODEL_LABEL)
+IQ_LABEL      ?= make iq-corners in build/iq_corners
 PLOT_VENV     := build/venv_plot
 
 datasheet:
 	test -f build/model/compare.txt -a -f build/model/records.txt || $(MAKE) model
+	test -f $(IQ_RUN)/spec/values.csv || $(MAKE) iq-corners
 	test -f $(SIGNOFF_RUN)/report.json || $(MAKE) $(SIM_INPUTS)
 	test -f $(SIGNOFF_RUN)/report.json || signoff run $(CONFIG) --out $(SIGNOFF_RUN)
 	$(PLOT_VENV)/bin/python -c 'import matplotlib' 2>/dev/null || \
@@ -184,7 +202,8 @@ datasheet:
 	    --compare build/model/compare.txt --compare-run build/model/compare \
 	    --model-label "$(MODEL_LABEL)" \
 	    --records build/model/records --records-log build/model/records.txt \
-	    --records-label "$(RECORDS_LABEL)" --out doc
+	    --records-label "$(RECORDS_LABEL)" \
+	    --iq-run $(IQ_RUN) --iq-label "$(IQ_LABEL)" --out doc
 
 clean:
 	rm -rf build

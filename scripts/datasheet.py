@@ -55,6 +55,7 @@ CHARACTERISTICS = [
     ("Efficiency", "3.0 V, 1 mA", ("points", 1e-3, 3.0, "eff_3v0_typ")),
     ("Efficiency", "3.0 to 3.6 V, 0.1 mA", ("points", 1e-4, None, None)),
     ("Input current, no load", "3.3 V", ["iq_noload"]),
+    ("Input current, no load", "each corner's input voltage", ("iq_corners", "iq_noload")),
     ("Output during load steps", "0.1 to 1 mA steps", ["step_vout"]),
     ("Start-up time, 0 to 1.14 V", "1.2 kohm load, 3.0 to 3.6 V",
      ["startup_time", "startup_time_vin_tt", "startup_time_vin_ss", "startup_time_vin_ff"]),
@@ -65,7 +66,7 @@ CHARACTERISTICS = [
     ("Comparator offset at the output", "mean +/- 3 sigma of 40 samples", ["cmp_offset"]),
 ]
 
-NETLIST_TEXT = {"extracted": "power stage extracted, other blocks schematic",
+NETLIST_TEXT = {"extracted": "drawn blocks extracted, other blocks schematic",
                 "schematic": "schematic"}
 
 
@@ -295,6 +296,16 @@ def read_run(run, corners, rows):
             "offsets": samples, "netlists": netlists}
 
 
+def read_iq_corners(run, corners):
+    """No-load input current of the run of the iq bench at every corner."""
+    values = read_values(run).get("iq_noload", [])
+    found = {corner_of(entry["where"]) for entry in values}
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise DatasheetError(f"{run}: no no-load current at {', '.join(missing)}")
+    return {"values": values, "netlist": netlist_of(run, "iq")}
+
+
 def read_pending(path=PENDING):
     items = []
     for line in read_text(path, "pending list", may_be_empty=True).splitlines():
@@ -492,6 +503,17 @@ def characteristics(run, corners, rows):
     values, netlists = run["values"], run["netlists"]
     table = []
     for parameter, conditions, source in CHARACTERISTICS:
+        if isinstance(source, tuple) and source[0] == "iq_corners":
+            # The no-load current at every corner comes from a run of its own
+            # outside the sign-off, which checks it at tt alone.
+            if "iq_corners" not in run:
+                continue
+            row = rows[source[1]]
+            iq = run["iq_corners"]
+            table.append(characteristic(parameter, conditions, iq["values"], row.get("unit", ""),
+                                        f"{limit_text(row)} at tt", iq["netlist"], corners,
+                                        False, True))
+            continue
         if isinstance(source, tuple):
             _, load, vin, stretch = source
             entries = [{"where": f"{p['corner']} iload={p['iload'] * 1e3:g}m vdd={p['vin']}",
@@ -827,6 +849,9 @@ def main(argv=None):
     parser.add_argument("--records", required=True, help="folder of the model records")
     parser.add_argument("--records-log", required=True, help="printout of the records run")
     parser.add_argument("--records-label", required=True, help="name of the records run")
+    parser.add_argument("--iq-run", required=True,
+                        help="run folder of the iq bench at every corner")
+    parser.add_argument("--iq-label", required=True, help="name of that run")
     parser.add_argument("--pending", default=PENDING, help="pending list")
     parser.add_argument("--out", default="doc", help="folder of the tables and plots")
     args = parser.parse_args(argv)
@@ -834,6 +859,7 @@ def main(argv=None):
     try:
         corners, rows = read_config()
         run = read_run(args.run, corners, rows)
+        run["iq_corners"] = read_iq_corners(args.iq_run, corners)
         records = read_records(args.records, args.records_log)
         compare = {"lines": read_compare(args.compare, corners),
                    "netlist": netlist_of(args.compare_run, "model")}
@@ -842,6 +868,7 @@ def main(argv=None):
             ("sign-off run", f"{args.run_label} ({args.run})"),
             ("model comparison", f"{args.model_label} ({args.compare})"),
             ("model records", f"{args.records_label} ({args.records})"),
+            ("no-load current at every corner", f"{args.iq_label} ({args.iq_run})"),
             ("pending list", os.path.relpath(args.pending, ROOT))])
         os.makedirs(args.out, exist_ok=True)
         made = plots(run, records, corners, rows, args.out, labels)

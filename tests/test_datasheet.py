@@ -120,6 +120,17 @@ def compare(tmp_path):
     return path
 
 
+@pytest.fixture
+def iq_run(tmp_path):
+    root = tmp_path / "iq"
+    lines = ["row,where,value,unit,netlist"]
+    for corner, value in zip(CORNERS, (8.1, 7.2, 9.0, 12.4, 8.8)):
+        lines.append(f"iq_noload,{corner},{value},uA,extracted")
+        write(root / "spec" / "iq" / corner / "cells.spice", EXTRACTED.format(bench="iq"))
+    write(root / "spec" / "values.csv", "\n".join(lines) + "\n")
+    return root
+
+
 def generated(run, records, compare, pending=()):
     parsed = datasheet.read_run(str(run), CORNERS, ROWS)
     lines = {"lines": datasheet.read_compare(str(compare), CORNERS), "netlist": "extracted"}
@@ -156,6 +167,24 @@ def test_characteristics(run):
     assert offset[0] == "Comparator offset at the output"
     assert offset[2].startswith("-") and offset[4].startswith("+") and offset[7] == "schematic"
     assert [row[0] for row in table if row[0].startswith("Lowest output")] == []
+
+
+def test_no_load_current_at_every_corner(run, iq_run):
+    parsed = datasheet.read_run(str(run), CORNERS, ROWS)
+    parsed["iq_corners"] = datasheet.read_iq_corners(str(iq_run), CORNERS)
+    table = datasheet.characteristics(parsed, CORNERS, ROWS)
+    rows = [row for row in table if row[1].startswith("each corner")]
+    assert len(rows) == 1
+    low, typ, high = rows[0][2:5]
+    assert typ == "8.10" and low.startswith("7.20 (ss_cold") and high.startswith("12.40 (ff_hot")
+    assert rows[0][6].endswith("at tt") and rows[0][7] == "extracted"
+
+
+def test_no_load_current_needs_every_corner(run, iq_run):
+    values = iq_run / "spec" / "values.csv"
+    values.write_text("\n".join(values.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(DatasheetError, match="ff_cold"):
+        datasheet.read_iq_corners(str(iq_run), CORNERS)
 
 
 def test_blocks(run, records, compare):
@@ -327,7 +356,8 @@ def test_command_fails_before_writing(tmp_path, records, compare, capsys):
                            "--compare", str(compare), "--compare-run", str(tmp_path),
                            "--model-label", "test", "--records", str(records),
                            "--records-log", str(records / "records.txt"),
-                           "--records-label", "test", "--out", str(out)])
+                           "--records-label", "test", "--iq-run", str(tmp_path / "absent"),
+                           "--iq-label", "test", "--out", str(out)])
     assert code == 1
     assert "report.json is missing" in capsys.readouterr().err
     assert not out.exists()

@@ -27,7 +27,7 @@ def block_benches():
     return names
 
 
-SIMULATING = ["typ", "corners", "mc", "blocks", "crossings", "model", "model-mc", "signoff", "test",
+SIMULATING = ["typ", "corners", "iq-corners", "mc", "blocks", "crossings", "model", "model-mc", "signoff", "test",
               "datasheet"]
 
 
