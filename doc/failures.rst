@@ -572,6 +572,23 @@ kept when the fix lands, so the same slip is not made twice.
        tt, 3.3 V, 1 mA with a 45 ns period reads 98.84 % landed, 1.20019 V,
        20.97 mV and 64.93 % (``signoff sim conv --at tclk=45n`` on c10b7be,
        outside CI).
+   * - The no-load input current read 12.70 uA at tt in the CI run of
+       3bac768, while the converter's own draw added up to 10.6 uA.
+     - The iq bench started VOUT 5 mV under the trip, so its one window ran
+       from that first fire, at 1.195 V, to the next, at 1.19994 V. The
+       output capacitor ended the window about 26 pC fuller than it began,
+       and the input paid for it. ``convmeas`` moves a window's ends to one
+       level only where VOUT falls through it before both fires, which it
+       does not before the first, so it fell back to fire to fire.
+     - VOUT starts at the trip, so that every fire comes from the same
+       level, and the run stops 100 ns after the second fire, which a count
+       of P1's swings marks. The tree of 6486e70 reads 10.34 uA over an interval of
+       8.20 us with the new start (``signoff sim iq`` outside CI).
+   * - The operating point of the no-load split bench failed at tt and fell
+       back to a transient start at 0.36 V.
+     - The ``.ic`` on VOUT sat on the pin side of the output capacitor's
+       ammeter.
+     - The ``.ic`` is set on the capacitor's own node.
 
 6 Model, controller bench and flow
 ==================================
