@@ -30,7 +30,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -38,11 +38,11 @@ def read_table(path):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from error
     names = [name.lower() for name in header]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path}: missing columns {', '.join(missing)} in header {header}")
-    index = {name: names.index(name) for name in COLUMNS}
-    table = {name: [] for name in COLUMNS}
+    index = {name: names.index(name) for name in columns}
+    table = {name: [] for name in columns}
     for number, row in enumerate(rows, start=2):
         if len(row) != len(header):
             raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
@@ -50,7 +50,7 @@ def read_table(path):
             values = [float(field) for field in row]
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from error
-        for name in COLUMNS:
+        for name in columns:
             table[name].append(values[index[name]])
     if len(table["time"]) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
@@ -184,12 +184,13 @@ def level_window(table, fires, first_fire, last_fire, half_period):
 PLAN_KEYS = ("intervals", "start", "half_period", "first_edge")
 
 
-def read_plan(path):
+def read_plan(path, required=("intervals", "half_period", "first_edge")):
     """Fire intervals, earliest fire and clock timing that the bench asks for.
 
     The file holds "intervals N" (a whole count), "half_period T" and
-    "first_edge E" (the middle of the clock's first edge), all required, and
-    "start S" (optional, 0 when absent), one to a line, times in seconds.
+    "first_edge E" (the middle of the clock's first edge), required unless
+    the caller needs fewer, and "start S" (optional, 0 when absent), one to
+    a line, times in seconds.
     """
     try:
         with open(path) as handle:
@@ -216,9 +217,10 @@ def read_plan(path):
         plan[fields[0]] = value
     for key, what in (("intervals", "interval count"), ("half_period", "clock half period"),
                       ("first_edge", "first clock edge")):
-        if key not in plan:
+        if key in required and key not in plan:
             raise MeasureError(f"{path}: no {what}")
-    plan["intervals"] = int(plan["intervals"])
+    if "intervals" in plan:
+        plan["intervals"] = int(plan["intervals"])
     plan.setdefault("start", 0.0)
     return plan
 

@@ -33,7 +33,8 @@ import bisect
 import statistics
 import sys
 
-PLAN_KEYS = ("half_period", "first_edge")
+from convmeas import MeasureError, read_plan
+from convmeas import read_table as read_columns
 
 # Meter, domain, what it books
 METERS = (
@@ -61,52 +62,8 @@ class SplitError(Exception):
     pass
 
 
-def read_plan(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise SplitError(f"cannot read plan {path}: {error.strerror}") from error
-    plan = {}
-    for number, fields in enumerate(lines, start=1):
-        if len(fields) != 2 or fields[0] not in PLAN_KEYS or fields[0] in plan:
-            raise SplitError(f"{path}:{number}: expected one of {', '.join(PLAN_KEYS)} "
-                             "with a value, once each")
-        try:
-            plan[fields[0]] = float(fields[1])
-        except ValueError as error:
-            raise SplitError(f"{path}:{number}: {error}") from error
-    missing = [key for key in PLAN_KEYS if key not in plan]
-    if missing:
-        raise SplitError(f"{path}: no {', '.join(missing)}")
-    if not 1e-9 <= plan["half_period"] <= 1e-6:
-        raise SplitError(f"{path}: half period {plan['half_period']} s is out of range")
-    return plan
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            header = [name.lower() for name in handle.readline().split()]
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise SplitError(f"cannot read {path}: {error.strerror}") from error
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise SplitError(f"{path}: missing columns {', '.join(missing)}")
-    table = {name: [] for name in COLUMNS}
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(header):
-            raise SplitError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError as error:
-            raise SplitError(f"{path}:{number}: {error}") from error
-        for name in COLUMNS:
-            table[name].append(values[header.index(name)])
-    time = table["time"]
-    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise SplitError(f"{path}: time does not increase")
+    table = read_columns(path, COLUMNS)
     # The pulse path's own share is the level shifter's VOUT draw less the
     # strobe charge that it passes on to the comparator and the controller.
     table["ls_pulse"] = [total - a - b for total, a, b in
@@ -232,10 +189,10 @@ def main(argv=None):
     parser.add_argument("--report", help="markdown table to write")
     args = parser.parse_args(argv)
     try:
-        plan = read_plan(args.plan)
+        plan = read_plan(args.plan, required=("half_period", "first_edge"))
         table = read_table(args.table)
         result, ratio, used, capacitance = split(table, plan["half_period"], plan["first_edge"])
-    except SplitError as error:
+    except (SplitError, MeasureError) as error:
         print(f"iqsplit: {error}", file=sys.stderr)
         return 1
     report = args.report or args.table.rsplit(".", 1)[0] + ".md"

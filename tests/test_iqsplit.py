@@ -123,7 +123,7 @@ def test_missing_plan_entry_fails(tmp_path, capsys):
     synthetic(table, plan)
     plan.write_text(f"half_period {HALF}\n")
     assert iqsplit.main([str(table), "--plan", str(plan)]) == 1
-    assert "first_edge" in capsys.readouterr().err
+    assert "no first clock edge" in capsys.readouterr().err
 
 
 def instances(text, subckt):
