@@ -532,3 +532,213 @@ the schematic. Its strobe current and its decision time at 1 mV therefore
 miss the block budgets, and a compact core with shared guard rings and
 local straps is the next step for it. The converter's rows are met on it in
 the CI run (README).
+
+9 No-load current by block
+==========================
+
+The converter's own draw at no load is split by ``make iq_split
+CORNER=tt``. The bench runs the converter at tt and 3.3 V with no load for
+1.04 us, from VOUT at the trip, so that one fire comes at the first edges
+and about forty skip edges follow. An ammeter sits in each block's supply
+pins and in the strobe inputs of the comparator and the controller.
+``scripts/iqsplit.py`` gives each meter's static current (the median over
+the settled skip edges of its mean in the last 7.5 ns before the next edge)
+and its charge per skip edge, and books the VOUT domain's draw to VIN
+through the fires, at the fire's extra VIN charge over the charge that it
+delivers (58.3 pC for 105.6 pC, 0.551 A/A). The output capacitor's leakage
+is what remains of its meter once its capacitance, taken from the fire's
+step, times the fall of VOUT is taken out. The table gives the split before
+the phase generator's cut (6486e70) and after it (bf3c6c5), both
+``signoff sim`` outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 12 16 15 15
+
+   * - Block
+     - Domain
+     - Static (uA)
+     - Per skip edge (fC), before and after
+     - At VIN before (uA)
+     - At VIN after (uA)
+   * - Phase generator
+     - VIN
+     - 0.001
+     - 58.3, 13.0
+     - 2.332
+     - 0.522
+   * - Power stage and final drivers
+     - VIN
+     - 0.048
+     - 2.5, 2.5
+     - 0.146
+     - 0.146
+   * - Level shifter, supervisor and up-shifter latch
+     - VIN
+     - 0.923
+     - 0.0, 0.0
+     - 0.923
+     - 0.923
+   * - Level shifter, clock down-shift and pulse path
+     - VOUT
+     - 0.306
+     - 93.9, 93.8
+     - 2.242
+     - 2.241
+   * - Strobe line into the comparator
+     - VOUT
+     - 0.000
+     - 20.3, 20.3
+     - 0.447
+     - 0.447
+   * - Strobe line into the controller
+     - VOUT
+     - 0.000
+     - 4.7, 4.7
+     - 0.104
+     - 0.104
+   * - Comparator
+     - VOUT
+     - 1.350
+     - 81.1, 81.1
+     - 2.538
+     - 2.538
+   * - Controller registers
+     - VOUT
+     - 0.002
+     - 65.4, 65.5
+     - 1.452
+     - 1.454
+   * - Divider
+     - VOUT
+     - 0.845
+     - -0.4, -0.4
+     - 0.459
+     - 0.459
+   * - Output capacitor leakage
+     - VOUT
+     - 0.033
+     - 0.0, 0.0
+     - 0.018
+     - 0.019
+   * - Sum
+     -
+     -
+     -
+     - 10.66
+     - 8.85
+
+The split is within 3.5 % of the iq bench over a whole fire interval, which
+reads 10.34 and 8.53 uA on the same trees. The split takes its skip edges
+early in the interval, 15 to 20 mV above the trip, where the output domain
+draws a little more. Charge moved at every edge is 6.2 of the 8.85 uA: the
+phase generator's clock at VIN, the level shifter's pulse path, the strobe
+and the controller's registers. The static part is the comparator's
+preamplifier, the divider and the supervisor.
+
+The phase generator's toggle stage is now clocked by CLK itself. One minimum
+inverter gives ckb, and the latches' and the output mux's transmission
+gates are of minimum width, so a skip edge charges only ckb and six minimum
+gates from VIN. CLK carries 2.7 um of gate against the 3 um of the
+two-stage buffer before. At the five corners the sample of FIRE_HV comes up
+to 0.16 ns earlier, the shortest dead time moves by 0.4 ps or less
+(pg_dead), fire_timing reads no error, and the drive charge per fire at
+3.6 V falls by 0.05 to 0.07 pC (pwr_charge on the schematics). These were
+``signoff sim`` runs outside CI on the tree before and after the change.
+
+A cheaper strobe-pulse generator was tried in the level shifter and not
+kept, because converter runs stopped on it (design failures, section 3).
+With it the iq bench read 7.85 uA at tt.
+
+The comparison runs were made on this machine with the six runs sharing
+the cores and little else running (two conv runs of the pulse generator's
+trials shared them for the first five minutes). Each ran the deck that
+``signoff sim`` writes, with ngspice's ``acct`` option, under GNU time. The
+table gives each figure of the tree before (6486e70, with the iq bench of
+5b9c590) and after (bf3c6c5). A skip edge is a half period from an edge in
+which P1 does not move, a fire edge one in which it does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - conv, tt, 3.3 V, 1 mA
+     - conv, tt, 3.3 V, 0.1 mA
+     - iq, tt, 3.3 V
+   * - Mean output (V)
+     - 1.2001, 1.2001
+     - 1.2085, 1.2085
+     - 1.2099, 1.2098
+   * - Ripple (mV)
+     - 20.96, 20.96
+     - 20.18, 20.18
+     - 20.44, 20.44
+   * - Efficiency (%)
+     - 64.86, 65.07
+     - 55.87, 57.46
+     -
+   * - Input current (uA)
+     - 561.11, 559.31
+     - 65.59, 63.78
+     - 10.34, 8.53
+   * - Accepted points a skip edge
+     - 185.4, 178.4
+     - 150.0, 143.1
+     - 147.6, 140.5
+   * - Accepted points a fire edge
+     - 509.4, 503.7
+     - 513.0, 507.0
+     - 526, 512
+   * - Newton iterations
+     - 77,751, 75,566
+     - 115,484, 110,243
+     - 253,383, 240,685
+   * - CPU time (s)
+     - 165.0, 154.9
+     - 236.4, 221.7
+     - 516.0, 477.1
+
+The no-load input current at every corner comes from ``make iq-corners``
+on the tree of 06f8639 with the iq bench's two stops on P1, outside CI,
+five runs at a time. The table gives each corner at its own input voltage,
+with the fire interval of its window and its run's wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 22 22 24
+
+   * - Corner
+     - VIN
+     - No-load current (uA)
+     - Fire interval (us)
+     - Run (min)
+   * - tt
+     - 3.3 V
+     - 8.53
+     - 8.20
+     - 7.3
+   * - ss_cold
+     - 3.0 V
+     - 7.29
+     - 5.60
+     - 5.6
+   * - ss_hot
+     - 3.0 V
+     - 8.34
+     - 5.02
+     - 4.8
+   * - ff_hot
+     - 3.6 V
+     - 11.17
+     - 9.70
+     - 8.3
+   * - ff_cold
+     - 3.6 V
+     - 9.45
+     - 11.33
+     - 10.8
+
+The ff_cold run takes 10.8 minutes against the 10 minutes a run, because
+its fire delivers the most charge and its interval is the longest. It is a
+make target outside CI, whose run of iq is at tt.

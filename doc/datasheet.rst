@@ -180,11 +180,14 @@ named in its title. Min and Max give the extremes over the conditions, each
 with the corner, load and input where it occurred, and Typ gives the tt
 value, or the range of tt values where the conditions hold several points at
 tt. In the Netlist column "extracted" means that the converter ran with the
-capacitance-only extraction of the drawn power stage and every other block as
-its schematic, and "schematic" means schematics only. The load is a current
-source but for start-up, which runs into 1.2 kohm. The limits are those of
-the specification. Efficiency at 0.1 mA, and at 3.0 V away from tt, are not
-rows of the specification and are given as the converter benches print them.
+capacitance-only extractions of the drawn power stage, comparator and
+divider and every other block as its schematic, and "schematic" means
+schematics only. The load is a current source but for start-up, which runs
+into 1.2 kohm. The limits are those of the specification. Efficiency at
+0.1 mA, and at 3.0 V away from tt, are not rows of the specification and are
+given as the converter benches print them. The no-load input current is a
+row at tt, and its second line gives the same bench at every corner from a
+run of its own, named in the tables' sources.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin characteristics ..

@@ -491,16 +491,78 @@ clock path is made cheaper and drawn. None of these tests exists yet.
      - 5 uA of no-load input current is out of reach with K = 4.
      - a budget no K can meet
      - 6.5 uA at tt for K = 4, set again from the measured split by block.
-     - Not built yet: iq at tt with the mode, and the split of the no-load
-       current by block.
+     - The split by block is built (``make iq_split``, block results,
+       section 9): 8.85 uA at tt without the mode, of which the
+       comparator's strobe and preamplifier, the level shifter's pulse path
+       and the controller's registers are 6.8 uA. Not built yet: iq at tt
+       with the mode.
    * - LL4
      - iq stops at 8 us and would see one fire in the mode.
      - iq_noload fails at the mode's first landing
-     - The iq run is sized from the interval in the mode.
-     - Not built yet: iq_noload at tt in CI with its run's CPU time.
+     - The iq run counts fires and stops 100 ns after its second, so its
+       length follows the interval at any corner and in any mode.
+     - iq_noload at tt in CI (8.20 us of window without the mode). Not
+       built yet: the run in the mode with its CPU time.
    * - LL5
      - With S = 8 the mode engages at 0.5 mA and 3.6 V and after start-up.
      - mode churn at mid loads
      - S of 13 or more.
      - Not built yet: the controller's bench at 0.5 mA and 3.6 V, and conv
        at 0.5 mA and 3.6 V with no entry.
+
+6 Review of the strobe-pulse generator
+======================================
+
+A cheaper generator of the comparator's strobe pulse (CLKP) was reviewed
+before it was built, against the plan's sections 1 to 5 and the
+specification, by a review that had no part in it. The review ran the level
+shifter's and the comparator's block benches at the slow corner and at low
+VOUT. The generator was not kept, because converter runs stopped on it
+(design failures, section 3), so the first two findings apply to that
+design and stay as checks for the next one. The phase generator's change of
+the same tree, whose latches are now clocked by CLK itself, was looked at
+for its timing at the clock edge and gave no finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SC1
+     - The transmission gate in the new RC has only about VOUT/2 of gate
+       drive where the sense inverter switches, so at low VOUT the pulse
+       widens, the falling-edge pulse most: 9.71 ns against 7.39 ns before
+       at ss_cold and 0.85 V, 7.47 against 6.49 ns at 0.95 V. FIRE_HV
+       settled 18.66 ns after the falling edge at 0.9 V, beyond the plan's
+       18 ns, which is stated at 1.14 V.
+     - erodes the start-up margin of the plan's timing
+     - Give rhigh most of the resistance, so that the gate's share is
+       small at low VOUT, and check both edges again at 1.14 and 1.26 V.
+       Not built, with the generator.
+     - lvlsh_pulse at ss_cold and ss_hot with ``--at vcore=0.85,0.95,1.05``,
+       run by the review on the design that was not kept. Not built yet:
+       a FIRE_HV settling figure at the lowest release level.
+   * - SC2
+     - The mux's comment gave its select the wrong way round for the rising
+       edge.
+     - cosmetic
+     - Goes with the generator, which was not kept.
+     - None needed.
+   * - SC3
+     - The drawn comparator at ss_cold misses every second "low" decision
+       at +/-1 mV with strobes of 4, 5.35, 5.78 and 10 ns alike, and at
+       +/-0.1 mV keeps DEC high at every strobe, which reads as about 1 mV
+       of offset or memory from one decision to the next. It does not come
+       from the strobe's width.
+     - outside the change; a margin of cmp_offset
+     - Not fixed. The comparator's SR latch and StrongARM reset at ss_cold
+       are to be looked at with its compact core (pending list,
+       cmp_strobe).
+     - cmp_supply at ss_cold with the strobe widened, run by the review on
+       copies of the bench. Not built yet: a cmp_supply case at ss_cold
+       with a 10 ns strobe at +/-1 and +/-0.2 mV.
+

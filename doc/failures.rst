@@ -92,6 +92,13 @@ kept when the fix lands, so the same slip is not made twice.
        configuration with the power cell's layout, tree of 77fa164 and
        later, outside CI). The converter's benches now run the extraction,
        and the schematic carries no wire estimates.
+   * - ``make pwr_charge`` printed no drive charge once the power stage
+       was drawn.
+     - The bench takes the S1 currents from the schematic's device names,
+       which the extraction does not keep.
+     - The make targets run pwr_charge on the schematics. The drive charge
+       of the drawn stage is the model's QDRIVE, from its own bench on the
+       extraction.
 
 2 Comparator and divider
 ========================
@@ -248,6 +255,30 @@ kept when the fix lands, so the same slip is not made twice.
      - ngspice control-language syntax.
      - Arithmetic in ``.meas ... param=`` lines, and ``gt``, ``lt`` in
        ``.control``.
+   * - A cheaper strobe-pulse generator stopped converter and
+       fire_timing runs with "timestep too small" at the end of a pulse.
+       The first cut took one RC (rhigh in series with a long-channel
+       transmission gate whose gates sit on the rails), a 0.5 um sense
+       inverter, one inverter and a transmission-gate mux in place of the
+       RC, four inverters and the static XOR. It drew 124.9 fC an edge
+       against 157.5 fC and 84 accepted points against 96 on the level
+       shifter's bench, met the pulse limits at the five corners, and
+       brought the no-load current at tt to 7.85 uA with the phase
+       generator's cut (one iq run). It stopped fire_timing at ff_cold and
+       tt and conv at tt, 0.1 mA.
+     - Every stop fell on the one time step that held the fast selects,
+       the mux handing over and the CLKP edge together, after accepted
+       steps of 0.3 to 1 ns while the RC node ramped. In the old chain the
+       three 1 um stages had already cut the steps to 20 to 50 ps when its
+       fast stages switched. The node that ngspice names (clk, dec, rpb)
+       moves from run to run.
+     - Not kept, after three recorded attempts: sharp selects from two
+       minimum inverters behind the sense stage (stopped fire_timing at
+       ff_cold), a 0.5 um stage behind it (conv at tt, 1 mA stopped at
+       990 ns), and a 1 um stage behind it with the RC shortened (stopped
+       fire_timing at ff_hot at 789.5 ns). The pulse generator stays as it
+       was. These runs were ``signoff sim`` outside CI, on the working
+       tree after 6486e70 with the level shifter changed.
 
 4 Output capacitor and controller
 =================================
@@ -584,6 +615,15 @@ kept when the fix lands, so the same slip is not made twice.
        level, and the run stops 100 ns after the second fire, which a count
        of P1's swings marks. The tree of 6486e70 reads 10.34 uA over an interval of
        8.20 us with the new start (``signoff sim iq`` outside CI).
+   * - The first version of the iq run's stop ended the runs at ss_cold,
+       ss_hot and ff_cold 100 ns after the first fire.
+     - It counted fires by integrating the size of the derivative of a tanh
+       of P1, and that count passed 1.5 on the first swing at those
+       corners. Why it overcounted there was not traced.
+     - Two stops on P1 as a share of VIN (a B source): one when it rises
+       through half, at the first fire, and one when it falls back, at the
+       second. Every corner then ran to its second fire (``make
+       iq-corners`` outside CI).
    * - The operating point of the no-load split bench failed at tt and fell
        back to a transient start at 0.36 V.
      - The ``.ic`` on VOUT sat on the pin side of the output capacitor's

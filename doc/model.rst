@@ -76,11 +76,14 @@ schematic fault in the run of 80fc083). In that run model_err itself read
 3 Agreement with the transistors
 ================================
 
-The comparison below is from ``make model`` on 7deebd9 (model bench at the
-five corners, the transistors' conv bench at 1 mA, power stage extracted,
-other blocks schematic). The model's mean output is taken over 40 us after
-5 us of settling. The CI sign-off run of 80fc083 gave the same model_err at
-every corner.
+The comparison below is from ``make model`` on 06f8639 (model bench at the
+five corners, the transistors' conv bench at 1 mA, power stage, comparator
+and divider extracted, other blocks schematic), outside CI. The model's
+mean output is taken over 40 us after 5 us of settling. Its parameters came
+from the block runs of the same tree, so IQ_VIN at tt is 2.63 uA against
+4.46 uA before the phase generator's clock was cut, and IQ_VOUT 10.97 uA
+against 9.42 uA before the comparator and the divider were drawn (make
+model on 7deebd9).
 
 .. list-table::
    :header-rows: 1
@@ -96,47 +99,47 @@ every corner.
      - Transistor efficiency
    * - tt
      - 1.2015 V
-     - 1.1996 V
-     - 1.92 mV
+     - 1.2001 V
+     - 1.36 mV
+     - 21.1 mV
      - 21.0 mV
-     - 21.6 mV
-     - 65.29 %
-     - 65.05 %
+     - 65.32 %
+     - 65.07 %
    * - ss_cold
-     - 1.1996 V
-     - 1.2005 V
-     - 0.95 mV
-     - 21.5 mV
-     - 31.4 mV
-     - 69.16 %
-     - 64.62 %
+     - 1.1994 V
+     - 1.2011 V
+     - 1.69 mV
+     - 21.2 mV
+     - 28.8 mV
+     - 69.39 %
+     - 64.32 %
    * - ss_hot
-     - 1.1998 V
-     - 1.2000 V
-     - 0.17 mV
+     - 1.1992 V
+     - 1.1984 V
+     - 0.87 mV
      - 20.5 mV
-     - 27.4 mV
+     - 24.4 mV
      - 68.83 %
-     - 63.68 %
+     - 64.12 %
    * - ff_hot
-     - 1.2058 V
-     - 1.2047 V
-     - 1.09 mV
+     - 1.2062 V
+     - 1.2042 V
+     - 2.03 mV
      - 28.6 mV
-     - 28.5 mV
-     - 60.81 %
-     - 60.69 %
+     - 27.9 mV
+     - 60.91 %
+     - 60.71 %
    * - ff_cold
-     - 1.2061 V
-     - 1.2044 V
-     - 1.70 mV
+     - 1.2062 V
+     - 1.2047 V
+     - 1.51 mV
      - 29.2 mV
-     - 29.5 mV
-     - 61.01 %
-     - 60.93 %
+     - 29.8 mV
+     - 61.09 %
+     - 61.05 %
 
-At the slow corners the mean output agrees within 1 mV, but the model's
-ripple is 7 to 10 mV low and its efficiency 4.5 to 5.2 points high. The
+At the slow corners the mean output agrees within 1.7 mV, but the model's
+ripple is 4 to 8 mV low and its efficiency 4.7 to 5.1 points high. The
 transistors fire bursts of up to three fires there (conv at ss_cold prints
 fires_per_burst = 3 and 88 % landed at the sample), while the stage's block
 run, into a held VOUT, lands 92 to 99 % of a fire by the next sample.

@@ -185,6 +185,8 @@ The other commands are listed in the table below.
 |---|---|
 | `make typ LOAD=0.1m VIN=3.0` | The same run at another load, from no load to 2 mA, or input voltage. The run is as long as its fire intervals need, about 24 us of converter at no load. |
 | `make corners` | The conv bench at all five corners, at 3.0 and 3.6 V, 0.1 and 1 mA |
+| `make iq-corners` | The no-load input current at all five corners, each at its own input voltage, outside CI, in `build/iq_corners` |
+| `make iq_split CORNER=tt` | The no-load current split by block: each block's static current and charge per skip edge, booked to VIN |
 | `make mc` | Comparator and divider offset, 40 fixed-seed mismatch samples at tt |
 | `make blocks CORNER=tt` | Every block bench at one corner, printed to `build/blocks/CORNER.txt` |
 | `make BENCH CORNER=ss_cold` | One block bench (`pwr_plates`, `divstep`, `sup_release`, ...) at one corner |
@@ -195,7 +197,7 @@ The other commands are listed in the table below.
 | `make model-mc` | The model's 1000-draw Monte Carlo at 3.0 V and the slow corners |
 | `make ctrl-tb` | The controller's bench around the model and its reset test, in Icarus |
 | `make flow` | The controller through the stock OpenROAD flow, routed and timed at the slow and fast corners |
-| `make datasheet` | The datasheet's plots and `doc/datasheet_tables.rst` from a sign-off run (`SIGNOFF_RUN`, by default `build/signoff/cuyama`) and the model runs in `build/model`, each made first where it is absent. `SIGNOFF_LABEL`, `MODEL_LABEL` and `RECORDS_LABEL` name the runs on the plots and tables. |
+| `make datasheet` | The datasheet's plots and `doc/datasheet_tables.rst` from a sign-off run (`SIGNOFF_RUN`, by default `build/signoff/cuyama`), the model runs in `build/model` and the no-load runs in `build/iq_corners`, each made first where it is absent. `SIGNOFF_LABEL`, `MODEL_LABEL`, `RECORDS_LABEL` and `IQ_LABEL` name the runs on the plots and tables. |
 
 A conv run starts VOUT 3 mV above the comparator's trip point, and its window
 opens at the first fire after 50 ns, one the loop decides from VOUT drawn
@@ -209,8 +211,8 @@ which takes its window between equal levels of VOUT just before two fires.
 CI (`.ci/run`) installs what it needs, checks the tools, calls `make test` and
 prints `signoff/pending`. Other runs are cut to what their rows read: the
 offset bench finds each trip in eight strobes, startup stops 0.6 us after
-VOUT first reaches 1.14 V, force measures from 0.5 to 1 us and iq ends after
-its second fire. The converter benches cap the time step at 1 ns.
+VOUT first reaches 1.14 V, force measures from 0.5 to 1 us and iq, which
+starts at the trip, stops 100 ns after its second fire. The converter benches cap the time step at 1 ns.
 `doc/failures.rst` gives the check of each cut and the tolerance changes that
 were tried and not kept.
 
