@@ -700,8 +700,7 @@ which P1 does not move, a fire edge one in which it does.
      - 516.0, 477.1
 
 The no-load input current at every corner comes from ``make iq-corners``
-on the tree of 06f8639 with the iq bench's two stops on P1, outside CI,
-five runs at a time. The table gives each corner at its own input voltage,
+on the tree of a270f12, outside CI, five runs at a time. The table gives each corner at its own input voltage,
 with the fire interval of its window and its run's wall time.
 
 .. list-table::

@@ -201,7 +201,7 @@ levels of VOUT just before two fires, so that the output capacitor holds the
 same charge at both ends of the window. Ripple is the peak-to-peak output
 over the same window. In the plots below the lines are the real-number model
 at tt (section 8) from 10 uA to 2 mA, and the markers are the converter runs
-of the sign-off run at every corner, with the power stage extracted. Each
+of the sign-off run at every corner, with the drawn blocks extracted. Each
 plot names the runs behind it.
 
 .. image:: datasheet_efficiency.png
@@ -434,7 +434,7 @@ synthesised. Its ports are listed in the table below.
 
 The model bench (``make model``) runs two block benches at each corner,
 ``model_stage`` and ``model_sense``, on the netlist that signoff gives it,
-with the power stage extracted, and takes the block parameters from them
+with the drawn blocks extracted, and takes the block parameters from them
 (Cuyama-Split real-number model, section 2). The parameters at the five
 corners are given in the table below.
 
@@ -480,9 +480,9 @@ table below.
    :start-after: .. begin model-agreement ..
    :end-before: .. end model-agreement ..
 
-In ``make model`` on 7deebd9 the mean outputs agree within 2 mV at every
-corner. At ss_cold and ss_hot the model's ripple is 7 to 10 mV lower and its
-efficiency 4.5 to 5.2 points higher than the transistors'. The transistors
+In ``make model`` on 06f8639 the mean outputs agree within 2.1 mV at every
+corner. At ss_cold and ss_hot the model's ripple is 4 to 8 mV lower and its
+efficiency 4.7 to 5.1 points higher than the transistors'. The transistors
 fire longer bursts there (section 4), and the output capacitor's series
 resistance and the comparator's recovery are not in the model (Cuyama-Split
 real-number model, section 3). The model's Monte Carlo of

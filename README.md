@@ -45,7 +45,7 @@ The blocks are listed in the table below.
 | Block | File | Devices | Function |
 |---|---|---|---|
 | power | `ip/power.spice`, drawn by `layout/power.tcl`, extracted by `layout/power_pex.tcl` | sg13_hv, cap_cmim | Two units of S1 to S4 with final drivers, 60 pF flying capacitor each |
-| phasegen | `ip/phasegen.spice` | sg13_hv | Double-edge toggle from two clock-steered latches, break-before-make phases, pre-drivers |
+| phasegen | `ip/phasegen.spice` | sg13_hv | Double-edge toggle from two latches clocked by CLK itself, break-before-make phases, pre-drivers |
 | lvlsh | `ip/lvlsh.spice` | sg13_hv, sg13_lv, rhigh, cap_cmim | CLKP pulse, FIRE up-shifter, supervisor (V_on and overvoltage) |
 | cmp | `ip/cmp.spice`, drawn by `layout/cmp.tcl` | sg13_lv, rhigh, cap_cmim | Preamplifier, StrongARM latch and SR latch |
 | divider | `ip/divider.spice`, drawn by `layout/divider.tcl` | rhigh, cap_cmim | Compensated 4/5 feedback divider of five bent rhigh units |
@@ -55,7 +55,7 @@ The blocks are listed in the table below.
 ## 2 Results
 
 The figures below come from one `signoff run` of the whole configuration in
-CI (`.ci/run`) on a clean clone of commit 3bac768. The power stage, the
+CI (`.ci/run`) on a clean clone of commit a270f12. The power stage, the
 comparator and the divider run as their capacitance-only extractions from
 the drawn layouts (`make layout`), and the other blocks as schematics with
 junction areas and estimated wire loads. Rows that are not met, or that
@@ -68,27 +68,27 @@ The rows of the specification are summarised in the table below.
 | typ_vout (tt, 3.3 V, 1 mA) | 1.14 to 1.26 V | 1.2001 V | met |
 | vout_mean (0.1 and 1 mA, 3.0 and 3.6 V) | 1.14 to 1.26 V | 1.1984 to 1.2125 V in all 20 runs | met |
 | ripple (same runs) | 80 mV or less | 12.6 to 29.8 mV | met |
-| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.0 (ss_hot) to 60.7 % (ff_cold) | met |
-| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.2126 V (ss_hot) to 1.2608 V (ff_cold) | met |
+| eff_3v6 (1 mA, 3.6 V) | 50 % or more | 60.2 (ss_hot) to 61.0 % (ff_cold) | met |
+| force_2ma (3.0 V, 2 mA, forced) | 1.14 V or more | 1.2127 V (ss_hot) to 1.2608 V (ff_cold) | met |
 | startup_time (1.2 kohm) | 10 us or less | 1.14 to 1.63 us | met |
-| startup_peak | 1.32 V or less | 1.2519 to 1.2932 V (ff_cold) | met |
+| startup_peak | 1.32 V or less | 1.2519 to 1.2758 V (ff_hot) | met |
 | cmp_offset (40 samples, mean +/- 3 sigma) | +/-15 mV | -9.66 to +8.49 mV at ff_hot (sigma 3.02 mV), 2.12 to 2.72 mV sigma elsewhere | met |
-| iq_noload (tt) | 50 uA or less | 12.70 uA over one fire interval | met |
-| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1861 to 1.2263 V | met |
-| model_err (model against transistors, 1 mA) | 15 mV or less | 0.86 to 2.03 mV (ff_hot) | met |
+| iq_noload (tt) | 50 uA or less | 8.53 uA over one whole fire interval | met |
+| step_vout (0.1 to 1 mA steps) | 1.14 to 1.26 V | 1.1861 to 1.2259 V | met |
+| model_err (model against transistors, 1 mA) | 15 mV or less | 0.87 to 2.03 mV (ff_hot) | met |
 | ctrl_bench (failures around the model) | 0 | 0 | met |
 | ctrl_reset (unknown outputs after reset, RTL and gates) | 0 | 0 | met |
 | flow_drc (routing violations) | 0 | 0 | met |
 | flow_slack_slow, flow_slack_fast (5 % derate) | 0 ns or more | 0.244 ns, 0.072 ns (hold) | met |
-| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 69.29 % | met (stretch) |
+| eff_3v0_typ (stretch, tt, 3.0 V, 1 mA) | 65 % or more | 69.48 % | met (stretch) |
 | model_yield (stretch, 3.0 V, slow corners) | 99.7 % or more | 100 % of 1000 draws at ss_cold and ss_hot | met (stretch) |
 
 The project's own rows, unlocked, are below.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| startup_time_vin_* and startup_peak_vin_* (the other input voltage at each corner) | 10 us, 1.32 V | 1.17 to 1.50 us, peaks 1.2441 to 1.3008 V | met |
-| force_noload_guard (3.6 V, no load, forced) | 1.5 V or less | 1.4700 V to 1.4862 V (ss_hot) | met |
+| startup_time_vin_* and startup_peak_vin_* (the other input voltage at each corner) | 10 us, 1.32 V | 1.17 to 1.50 us, peaks 1.2441 to 1.3020 V | met |
+| force_noload_guard (3.6 V, no load, forced) | 1.5 V or less | 1.4674 V to 1.4862 V (ss_hot) | met |
 
 The drawn blocks have their own sign-off runs in the same CI run, each
 SIGNOFF PASS with DRC, LVS, extraction, its row and its planted layout
@@ -100,14 +100,27 @@ converter's planted faults are caught: swapped comparator inputs give
 1.2770 V at tt, a divider unit drawn to VSS gives a model error of 31.5 to
 76.0 mV, and the controller fault 22,942 bench failures.
 
-The start-up peaks and the no-load input current moved with the drawn
-blocks: the highest start-up peak is 1.3008 V at ss_cold and 3.6 V against
-1.2559 V on the schematics of the comparator and the divider (CI run of
-80fc083), and the no-load input current is 12.70 uA against 10.74 uA. The
-drawn comparator's wiring raises its strobe charge (`cmp_strobe` in
-`signoff/pending`), and efficiency at 0.1 mA is about 1.3 points lower at
-tt and 3.3 V (55.87 % on 0ac6333 against 57.23 % on 11dd328, single
-`signoff sim` runs outside CI).
+The no-load input current is 8.53 uA at tt, against 10.34 uA for the tree
+before the phase generator's clock was cut, both with the iq bench that
+starts at the trip (`signoff sim` outside CI). The CI run of 3bac768 read
+12.70 uA, because its bench then started 5 mV under the trip and its window
+ended with the output capacitor fuller than it began (design failures,
+section 5). At every corner, each at its own input voltage, the no-load
+current is given in the table below, from `make iq-corners` on a270f12
+outside CI. The split by block is in the block results, section 9.
+
+| Corner | VIN | No-load input current | Fire interval |
+|---|---|---|---|
+| tt | 3.3 V | 8.53 uA | 8.20 us |
+| ss_cold | 3.0 V | 7.29 uA (least) | 5.60 us |
+| ss_hot | 3.0 V | 8.34 uA | 5.02 us |
+| ff_hot | 3.6 V | 11.17 uA (most) | 9.70 us |
+| ff_cold | 3.6 V | 9.45 uA | 11.33 us |
+
+The start-up peaks moved with the drawn comparator and divider: the highest
+is 1.3020 V at ss_cold and 3.6 V, against 1.2559 V on their schematics (CI
+run of 80fc083). The drawn comparator's wiring raises its strobe charge
+(`cmp_strobe` in `signoff/pending`).
 
 At 1 mA the converter fires one phase pair every few clock edges, in bursts of
 one fire at 3.6 V and of two or three at 3.0 V. conv also prints VOUT at the
@@ -130,44 +143,45 @@ flying capacitors), the comparator (`doc/cmp_layout.png`) and the divider
 | lvlsh, ctrl, phasegen | 0.003 mm2 | estimated |
 | converter | 1.190 mm2 | against 1 mm2 in the plan |
 
-The cost of the CI run of 3bac768 is given by bench in the table below, as
+The cost of the CI run of a270f12 is given by bench in the table below, as
 the minutes from each run's start to its log's end, summed over the bench's
 runs, with one run a core on 8 cores.
 
 | Bench | Runs | Run-minutes | Longest run |
 |---|---|---|---|
-| conv | 21 | 87.0 | 7.0 min (ff_hot, 3.6 V, 0.1 mA) |
-| startup | 11 | 83.6 | 16.9 min (ss_cold) |
-| step | 5 | 39.7 | 9.1 min (ss_cold) |
-| force | 10 | 29.3 | 3.6 min (tt, 3.0 V, 2 mA) |
-| model | 5 | about 19.7 | 5.1 min (ff_cold) |
-| iq | 1 | 10.7 | 10.7 min |
-| model_mc | 2 | about 10.6 | 5.6 min (ss_cold) |
-| cmpofs | 200 | 9.8 | 0.1 min |
-| flow | 1 | 0.7 | 0.7 min |
-| ctrl_tb | 1 | 0.4 | 0.4 min |
-| planted faults | 3 | 725 s of the run's wall time | 12.1 min (the divider fault's five model runs) |
+| conv | 21 | 66.6 | 5.4 min (ff_cold, 3.6 V, 0.1 mA) |
+| startup | 11 | 58.7 | 12.2 min (ss_cold) |
+| step | 5 | 29.9 | 7.2 min (ss_cold) |
+| force | 10 | 23.0 | 3.0 min (ss_cold, 3.0 V, 2 mA) |
+| model | 5 | about 14.2 | 3.6 min (ff_cold) |
+| cmpofs | 200 | 8.0 | 0.1 min |
+| iq | 1 | 7.9 | 7.9 min |
+| model_mc | 2 | about 7.6 | 3.9 min (ss_cold) |
+| flow | 1 | 0.6 | 0.6 min |
+| ctrl_tb | 1 | 0.3 | 0.3 min |
+| planted faults | 3 | 572 s of the run's wall time | |
 
-The whole `.ci/run` of 3bac768 took 54.2 minutes on 8 cores and 320.0 CPU
-minutes (19,129.7 s user and 71.9 s system from GNU time, empty HOME,
-nothing else on the machine). The same run of 11dd328, with only the power
-stage drawn, took 206.7 CPU minutes and 37.8 minutes on the machine of the
-review of the built specification and 507.1 CPU minutes and 79.9 minutes on
-the machine of 80fc083. All three stand against 200 CPU minutes, 30 minutes
-and 10 minutes a run (`ci_time` in `signoff/pending`). Machines differ by
-2.5 times, so a change is judged by counts and by paired runs on one
-machine. At tt, 3.3 V and 1 mA a skip edge costs 185.4 accepted time points
-and a fire edge 509.4 (176.7 and 508.6 before the comparator and the divider
-were drawn), and the run takes 77,751 Newton iterations (75,079). Run four
-at a time on an otherwise idle machine, the conv decks of 11dd328 and
-0ac6333 at tt and 3.3 V took 188.8 and 193.6 s at 1 mA and 259.6 and
-271.4 s at 0.1 mA, 2.6 and 4.5 % more. Start-up costs more: at ss_cold and
-3.0 V the run of 3bac768 took 14.5 minutes against 11.0 and 12.2 minutes
-for two runs of 11dd328, three to five runs at a time on one machine. Its
-peak comes 175 ns later and higher (1.2650 against 1.2278 V). Where that
-run spends its time was not traced. reltol 1e-4 is needed
-for the comparator's accuracy (design failures, section 5), so the cost
-comes down through fewer devices and fewer events at an edge.
+The whole `.ci/run` of a270f12 took 41.1 minutes on 8 cores and 238.8 CPU
+minutes (14,274.5 s user and 53.4 s system from GNU time, empty HOME,
+nothing else on the machine). The run of 3bac768 took 54.2 minutes and
+320.0 CPU minutes on the same machine, and the run of 11dd328, with only
+the power stage drawn, 206.7 CPU minutes and 37.8 minutes on the machine of
+the review of the built specification and 507.1 CPU minutes and 79.9
+minutes on the machine of 80fc083. All stand against 200 CPU minutes, 30
+minutes and 10 minutes a run (`ci_time` in `signoff/pending`).
+
+Machines, and one machine from day to day, differ more than a change does,
+so a change is judged by counts and by paired runs. The phase generator's
+cheaper clock (bf3c6c5) was judged by the conv and iq decks of 6486e70 and
+bf3c6c5 run side by side on this machine. At tt and 3.3 V a skip edge
+costs 178.4 accepted time points at 1 mA and 143.1 at 0.1 mA against 185.4
+and 150.0, a fire edge 503.7 against 509.4, and the 1 mA run takes 75,566
+Newton iterations against 77,751, in 154.9 s against 165.0 s of CPU time
+(221.7 against 236.4 s at 0.1 mA, 477.1 against 516.0 s for iq). That is
+6 to 8 % of CPU time, while the CI run fell by 25 %, so most of the fall
+from 320.0 to 238.8 CPU minutes is the machine and not the change. reltol
+1e-4 is needed for the comparator's accuracy (design failures, section 5),
+so the cost comes down through fewer devices and fewer events at an edge.
 
 ## 3 Use
 
