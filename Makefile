@@ -67,17 +67,16 @@ mc: $(SIM_INPUTS)
 # the schematic's device names, which the extraction does not keep, so it
 # runs on the schematics.
 SCHEMATIC_BENCHES := pwr_charge
+bench_run = $(SIM) $(1) --corner $(CORNER) -j 1 $(if $(filter $(1),$(SCHEMATIC_BENCHES)),--schematic)
 
 $(BLOCK_BENCHES): $(SIM_INPUTS)
-	$(SIM) $@ --corner $(CORNER) -j 1 $(if $(filter $@,$(SCHEMATIC_BENCHES)),--schematic)
+	$(call bench_run,$@)
 
 blocks: $(SIM_INPUTS)
 	mkdir -p build/blocks
-	for bench in $(BLOCK_BENCHES); do \
-	    case " $(SCHEMATIC_BENCHES) " in *" $$bench "*) flags=--schematic ;; *) flags= ;; esac ; \
-	    $(SIM) $$bench --corner $(CORNER) -j 1 $$flags --out build/blocks/$$bench.$(CORNER) \
-	        | grep -v '^Not a sign-off' ; \
-	done | tee build/blocks/$(CORNER).txt
+	{ $(foreach bench,$(BLOCK_BENCHES),\
+	    $(call bench_run,$(bench)) --out build/blocks/$(bench).$(CORNER) \
+	        | grep -v '^Not a sign-off' ;) } | tee build/blocks/$(CORNER).txt
 
 # ---- Crossings of the specification's ranges ----
 
