@@ -7,8 +7,9 @@ iq_split: no-load current of each block, static and per edge
 * the two strobe inputs, so that the charge moved at a skip edge can be
 * booked to the block that draws it. The strobe pulse's charge into the
 * comparator and the controller passes the level shifter's VOUT pin and is
-* metered again, on its rising edge only, at their CLKP pins. The connections and wire estimates
-* follow the converter's top level, which a unit test compares.
+* metered again, on its rising edge only, at their CLKP pins. The
+* connections and wire estimates follow the converter's top level, which a
+* unit test compares.
 .subckt cuyama VIN VOUT VSS CLK VREF FORCE
 
 * ---- Wire estimates ----

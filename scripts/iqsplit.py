@@ -106,9 +106,13 @@ def split(table, half, first):
     fires = [k for k, (_, fired) in enumerate(edges) if fired]
     if not fires:
         raise SplitError("no fire in the run")
-    used = [k for k, (_, fired) in enumerate(edges)
-            if not fired and any(0 < k - f for f in fires)
-            and k - max(f for f in fires if f < k) >= SETTLE_EDGES]
+    used = []
+    last_fire = None
+    for k, (_, fired) in enumerate(edges):
+        if fired:
+            last_fire = k
+        elif last_fire is not None and k - last_fire >= SETTLE_EDGES:
+            used.append(k)
     if len(used) < 8:
         raise SplitError(f"{len(used)} settled skip edges, 8 or more needed")
     fire = fires[0]
@@ -116,29 +120,26 @@ def split(table, half, first):
         raise SplitError("the first fire is not followed by a skip edge")
 
     result = {}
-    start = edges[fire][0]
-    capacitance = charge(table, "cout", start, start + 2 * half) / \
-        charge(table, "vout", start, start + 2 * half)
-    first, last = edges[used[0]][0], edges[used[-1]][0] + half
-    leakage = (charge(table, "cout", first, last) - capacitance *
-               charge(table, "vout", first, last)) / (last - first)
+    fire_start = edges[fire][0]
+    capacitance = charge(table, "cout", fire_start, fire_start + 2 * half) / \
+        charge(table, "vout", fire_start, fire_start + 2 * half)
+    span_start, span_stop = edges[used[0]][0], edges[used[-1]][0] + half
+    leakage = (charge(table, "cout", span_start, span_stop) - capacitance *
+               charge(table, "vout", span_start, span_stop)) / (span_stop - span_start)
 
     names = [meter for meter, _, _ in METERS] + ["pw_vout", "total"]
     for name in names:
         if name == "cout":
             result[name] = {"static": leakage, "skip": 0.0, "fire": 0.0}
             continue
-        statics = []
-        for k in used:
-            start = edges[k][0]
-            statics.append(charge(table, name, start + WINDOW_LEAD + QUIET[0],
-                                  start + WINDOW_LEAD + QUIET[1]) / (QUIET[1] - QUIET[0]))
-        static = statistics.median(statics)
-        skips = [charge(table, name, edges[k][0], edges[k][0] + half) - static * half
-                 for k in used]
-        skip = statistics.fmean(skips)
-        start = edges[fire][0]
-        extra = charge(table, name, start, start + 2 * half) - 2 * (static * half + skip)
+        quiet = [edges[k][0] + WINDOW_LEAD for k in used]
+        static = statistics.median(
+            charge(table, name, start + QUIET[0], start + QUIET[1]) / (QUIET[1] - QUIET[0])
+            for start in quiet)
+        skip = statistics.fmean(charge(table, name, edges[k][0], edges[k][0] + half)
+                                - static * half for k in used)
+        extra = charge(table, name, fire_start, fire_start + 2 * half) - \
+            2 * (static * half + skip)
         result[name] = {"static": static, "skip": skip, "fire": extra}
 
     delivered = result["pw_vout"]["fire"]
@@ -158,6 +159,7 @@ def split(table, half, first):
         else:
             entry["vin_equivalent"] = entry["mean"]
     result["fire_interval"] = 1 / rate
+    result["iin_noload"] = sum(result[name]["vin_equivalent"] for name, _, _ in METERS)
     return result, ratio, len(used), capacitance
 
 
@@ -177,8 +179,7 @@ def render(result, ratio, used, half):
         lines.append(f"| {label} | {domain} | {entry['static'] * 1e6:.3f} | "
                      f"{entry['skip'] * 1e15:.1f} | {entry['mean'] * 1e6:.3f} | "
                      f"{entry['fire'] * 1e12:.2f} | {entry['vin_equivalent'] * 1e6:.3f} |")
-    total = sum(result[name]["vin_equivalent"] for name, _, _ in METERS)
-    lines.append(f"| sum | | | | | | {total * 1e6:.3f} |")
+    lines.append(f"| sum | | | | | | {result['iin_noload'] * 1e6:.3f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -209,7 +210,7 @@ def main(argv=None):
     print(f"fire_interval_us = {result['fire_interval'] * 1e6:.4g}")
     print(f"skip_edges = {used}")
     print(f"iin_skip_ua = {result['total']['mean'] * 1e6:.4g}")
-    print(f"iin_noload_ua = {sum(result[name]['vin_equivalent'] for name, _, _ in METERS) * 1e6:.4g}")
+    print(f"iin_noload_ua = {result['iin_noload'] * 1e6:.4g}")
     return 0
 
 
