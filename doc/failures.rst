@@ -221,6 +221,15 @@ kept when the fix lands, so the same slip is not made twice.
        at ff_cold and 3.6 V 1.2325 V (``signoff sim`` outside CI on
        3bac768 with the divider changed). It is listed in
        ``signoff/pending`` with the plan's 1.28 V.
+   * - The two TopMetal2 halves over the divider's capacitors stood 3 um
+       apart along the whole 141 um row, against the kit's TM2.bR (5 um
+       beside TopMetal2 wider than 5 um over a run longer than 50 um).
+     - The split was spaced for TM2.b's 2 um alone. The kit's KLayout deck,
+       which the sign-off runs, reports no TM2.bR marker on this layout,
+       while a space check of the same rule in KLayout does.
+     - The halves stand 5 um apart. The VOUT-to-VSS wiring capacitance
+       moves from 57.5 to 56.2 fF and VFB's is unchanged (``signoff run``
+       of the divider, pex only).
 
 3 Level shifter and supervisor
 ==============================

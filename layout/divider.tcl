@@ -249,8 +249,10 @@ foreach y [list [expr {$mimY + 1.6}] [expr {$mimY - 1.6}]] {
     stack via5 [expr {$shieldX2 - 0.6}] $y 0.8
 }
 
-# TopMetal2 over the capacitors, on Xcbot's top plate and the ring corners
-foreach {y1 y2} [list $edgeY [expr {$mimY - 1.5}] [expr {$mimY + 1.5}] [expr {$shieldY2 + 1.0}]] {
+# TopMetal2 over the capacitors, on Xcbot's top plate and the ring corners.
+# Its two halves run the whole row side by side, so they keep the 5 um
+# space that TopMetal2 wider than 5 um needs over a run longer than 50 um.
+foreach {y1 y2} [list $edgeY [expr {$mimY - 2.5}] [expr {$mimY + 2.5}] [expr {$shieldY2 + 1.0}]] {
     rect metal7 [expr {$shieldX1 - 1.0}] $y1 [expr {$shieldX2 + 1.0}] $y2
 }
 foreach y [list [expr {$mimY - 7.0}] [expr {$mimY + 7.0}]] {
