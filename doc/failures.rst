@@ -229,7 +229,7 @@ kept when the fix lands, so the same slip is not made twice.
        while a space check of the same rule in KLayout does.
      - The halves stand 5 um apart. The VOUT-to-VSS wiring capacitance
        moves from 57.5 to 56.2 fF and VFB's is unchanged (``signoff run``
-       of the divider, pex only).
+       of the divider, pex only, on ea3894d and on 5e10a68).
 
 3 Level shifter and supervisor
 ==============================
